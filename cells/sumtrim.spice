@@ -1,0 +1,25 @@
+* sumtrim modulator
+
+.subckt sumtrim inp inn bit clk rst cal trim0 trim1 trim2 trim3 trim4 trim5
++ ibias vcm vcmi vrefp vrefn vdd vss
+
+* bias mirror diode, 10 uA from IBIAS
+xbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+
+* complements of reset and calibrate
+xirn rstb rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xirp rstb rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+xicn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
+xicp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* clock phases and DAC steering
+xphases clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss sumtrim_phases
+
+* loop
+xint1 inp inn v1p v1n v2p v2n topp topn vcm vcmi vrefp vrefn ibias
++ cal calb rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd vss sumtrim_int1
+xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias
++ rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd vss sumtrim_int2
+xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db vdd vss sumtrim_trim
+xcomp v2p v2n stb bit bitb vdd vss sumtrim_comp
+.ends sumtrim

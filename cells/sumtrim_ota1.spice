@@ -1,0 +1,56 @@
+* sumtrim first integrator OTA
+* bias diode at the top level, shared with sumtrim_ota2:
+* xbias vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 (10 uA, |Vgs| about 0.53 V at tt)
+
+.subckt sumtrim_ota1 inp inm outp outm cmo cmi vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss
+
+* tail
+xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; 10x the diode, 100 uA
+
+* input pair
+xinp x1p inp tail vdd sg13_lv_pmos w=64u l=0.5u ng=8 ; weak inversion for gm and headroom at 0.3 V input
+xinm x1m inm tail vdd sg13_lv_pmos w=64u l=0.5u ng=8
+
+* stage 1 loads
+xloadp x1p cm1 vss vss sg13_lv_nmos w=16u l=1u ng=2 ; area for offset, gate at the common-mode tap
+xloadm x1m cm1 vss vss sg13_lv_nmos w=16u l=1u ng=2
+xrcmp x1p cm1 vss rppd w=0.5u l=40u b=9 ; about 200 kohm, well above the load's output resistance
+xrcmm x1m cm1 vss rppd w=0.5u l=40u b=9
+
+* Cancel about a third of the stage 1 output conductance with a small cross-coupled pair; at 1/32 of
+* the load width its gm stays well below the total conductance at every corner, so it cannot latch.
+xcrossp x1p x1m vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+xcrossm x1m x1p vss vss sg13_lv_nmos w=0.5u l=1u ng=1
+
+* stage 2
+xdrvp outp x1p vss vss sg13_lv_nmos w=32u l=1u ng=4 ; 2x the load at the same length, 100 uA
+xdrvm outm x1m vss vss sg13_lv_nmos w=32u l=1u ng=4
+xsrcp outp cmi vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; matches the diode density when cmi = vbp
+xsrcm outm cmi vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
+
+* miller compensation
+xrzp x1p zp vss rppd w=0.5u l=3u b=0 ; about 1.5 kohm, zero above the unity-gain frequency
+xrzm x1m zm vss rppd w=0.5u l=3u b=0
+xccp zp outp cap_cmim w=30u l=30u ; 1.35 pF for about 70 MHz GBW
+xccm zm outm cap_cmim w=30u l=30u
+
+* common-mode sense
+xsensep outp cmo cap_cmim w=10u l=10u ; 150 fF, comparable to the cmi gate load
+xsensem outm cmo cap_cmim w=10u l=10u
+
+* common-mode refresh
+xrefp ap bp cap_cmim w=7u l=7u ; 74 fF, half the sense cap
+xrefm am bm cap_cmim w=7u l=7u
+xs1ap ap vcm ph1 ph1b vdd vss sumtrim_tg
+xs1bp bp vbp ph1 ph1b vdd vss sumtrim_tg
+xs2ap ap outp ph2 ph2b vdd vss sumtrim_tg
+xs2bp bp cmo ph2 ph2b vdd vss sumtrim_tg
+xs1am am vcm ph1 ph1b vdd vss sumtrim_tg
+xs1bm bm vbp ph1 ph1b vdd vss sumtrim_tg
+xs2am am outm ph2 ph2b vdd vss sumtrim_tg
+xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
+
+* reset
+xsrst cmo vbp rst rstb vdd vss sumtrim_tg
+
+.ends sumtrim_ota1

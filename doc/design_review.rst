@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan of sumtrim was reviewed before design work by reviewers who had no
+part in it and who were given only the requirements and the plan. A second
+reading of the plan against the specification added case S1. Each row gives
+the failing case, its severity, the fix carried by the design, and the test or
+run that covers it. Where the covering part is not built yet, the row names
+the pending item that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With 0.5 V full scale, kT/C at 85 °C and the worst of several start
+       states, the SNDR budget came to 70.7 dB at the fast corner and single
+       runs fell below 70 dB.
+     - serious
+     - Full scale 0.7 V differential, int1 scaled to 0.2 (Ci1 = 5 pF), int2
+       to Cs2a = 0.3125 pF, Cs2b = 0.125 pF, Ci2 = 0.5 pF; OTA noise, HD3 and
+       settling budgeted separately.
+     - Row sndr of the model at every corner with five samples. The model is
+       not built yet (pending row ``sumtrim:spec:sndr``).
+   * - R2
+     - The trim row alone is about 26,000 full-modulator cycles, which does not
+       fit the 30-minute aim of CI at 0.5 s a cycle.
+     - serious
+     - The trim bench selects its code from one code-32 run and the netlist's
+       trim capacitors instead of running the search on transistors. The CPU
+       time a cycle is measured and cut in the circuit and decks, never by
+       dropping rows.
+     - ``.ci/run`` prints the wall time of the signoff run. The README gives
+       the CPU seconds a cycle from a named run.
+   * - R3
+     - The first summing nodes have no DC path, so after power-up at the slow
+       corner the first OTA starves for more cycles than the measuring runs
+       waited, and a trim run read a false pass.
+     - serious
+     - Input RST holds both summing nodes at VCMI, both outputs at VCM and the
+       CMFB node at its bias. Every measuring run holds RST for 8 cycles and
+       waits 40 more.
+     - Row startup at every corner. The lead-in of the trim, transfer and
+       spectrum benches.
+   * - R4
+     - A boxcar or an uncombed double integrator as the step mean of the
+       calibration erred by up to 8.5 LSB.
+     - serious
+     - Triangle weights over N cycles built as S2(N) - 2·S2(N/2) from two
+       running integrators cleared at the start of each step.
+     - ``tests/test_sinc2.py`` against an explicit triangle. The logic bench
+       and row calibration_code are not built yet (pending).
+   * - R5
+     - At 60° of phase margin a 0.1 % settle takes 8.35/ωu, which left about
+       2 ns of the 50 ns budget.
+     - minor
+     - About 70° in ph2, GBW of at least 50 MHz at the fast corner, trim array
+       and Cr counted in the feedback factor.
+     - Rows settling, ota1_pm and ota1_cmfb_pm.
+   * - R6
+     - σ(Vos) of 5 mV failed the 15 mV row for one seed set in 19.
+     - minor
+     - σ(Vos) of at most 4 mV including the pair's √2, spent mostly on the
+       NMOS loads.
+     - Row offset_untrimmed over 20 seeds.
+   * - R7
+     - The trim span stopped at +23.25 mV.
+     - minor
+     - LSB 0.775 mV, span -24.8 to +24.0 mV.
+     - The trim bench prints the span at codes 0 and 63, computed from the
+       netlist's capacitors (not simulated).
+   * - R8
+     - Single-device switches departed from the transmission-gate switches.
+     - minor
+     - Every switch is a sumtrim_tg. Where one half carries the current (VCMI,
+       references) the other half still cancels part of its charge.
+     - ``tests/test_switches.py`` lists every switch instance of every cell.
+   * - R9
+     - Without integrator clipping the model never recovered from an overload,
+       and the gain curve turns negative beyond its fitted range.
+     - minor
+     - Integrators clipped at the measured swing, the gain curve held flat
+       beyond its range, DC inputs at -0.4, 0 and +0.4 of full scale.
+     - The model and row agreement are not built yet (pending).
+   * - S1
+     - Nothing tied the sign of the trim array to the calibration rule. With
+       the array reversed and +10 mV of offset, a bench that picks its own
+       code from the netlist still reads 0 mV, while the logic walks to code
+       0 and leaves about 35 mV.
+     - serious
+     - Raising TRIM raises the mean of BIT (see the README's port table). The
+       trim bench applies the calibration rule with that fixed sign and takes
+       only capacitor magnitudes from the netlist, so a reversed array ends
+       far from zero in its transistor run.
+     - Row offset_trimmed, 20 seeds at every corner.

@@ -1,0 +1,1 @@
+"""sumtrim measurement and netlist tools."""
