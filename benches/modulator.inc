@@ -1,6 +1,6 @@
 * sumtrim modulator fixture
 
-* supplies and references through 50 ohm with 20 pF of decoupling, ramped in 100 ns where powerup = 1
+* supplies and references through 50 ohm with 200 pF of decoupling, ramped in 100 ns where powerup = 1
 vdd vdd 0 pwl(0 {vdd*(1-powerup)} 100n {vdd})
 vvcm vcms 0 pwl(0 {vdd/2*(1-powerup)} 100n {vdd/2})
 rvcm vcms vcm 50
@@ -10,10 +10,10 @@ vrefp vrefps 0 pwl(0 {(vdd/2+0.35)*(1-powerup)} 100n {vdd/2+0.35})
 rrefp vrefps vrefp 50
 vrefn vrefns 0 pwl(0 {(vdd/2-0.35)*(1-powerup)} 100n {vdd/2-0.35})
 rrefn vrefns vrefn 50
-cvcm vcm 0 20p
-cvcmi vcmi 0 20p
-crefp vrefp 0 20p
-crefn vrefn 0 20p
+cvcm vcm 0 200p
+cvcmi vcmi 0 200p
+crefp vrefp 0 200p
+crefn vrefn 0 200p
 iibias ibias 0 pwl(0 {10u*(1-powerup)} 100n 10u)
 ribias ibias 0 10meg
 

@@ -4,23 +4,24 @@ sumtrim power, clocked, idle input
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc
-.option method=gear
-.save i(vdd) i(vrefp) i(vrefn) i(vvcm) i(vvcmi)
+.option method=gear itl4=100 abstol=1e-10 rshunt=1e12
+.save i(vdd) v(vdd) i(vrefp) v(vrefp) i(vrefn) v(vrefn)
 
 * 48 lead-in cycles, then a 64-cycle window
-.tran 1n 14u
+.tran 125n 14u
 
 .control
 run
 meas tran idd avg i(vdd) from=6u to=14u
 meas tran irefp avg i(vrefp) from=6u to=14u
 meas tran irefn avg i(vrefn) from=6u to=14u
-if idd > -1n
+let supply = v(vdd)[0]
+if idd > -1u
   echo "power: no supply current measured"
   quit 1
 end
-let power_mw = -idd*{vdd}*1e3
-let ref_power_uw = (-irefp*{vdd/2+0.35} - irefn*{vdd/2-0.35})*1e6
+let power_mw = -idd*supply*1e3
+let ref_power_uw = -(irefp*v(vrefp)[0] + irefn*v(vrefn)[0])*1e6
 print power_mw ref_power_uw
 .endc
 .end

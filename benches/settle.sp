@@ -2,7 +2,7 @@ sumtrim first integrator settling after a full-scale step
 .include cells/sumtrim_int1.spice
 .include cells/sumtrim_int2.spice
 
-* supplies and references through 50 ohm with 20 pF of decoupling
+* supplies and references through 50 ohm with 200 pF of decoupling
 vdd vdd 0 {vdd}
 vvcm vcms 0 {vdd/2}
 rvcm vcms vcm 50
@@ -12,10 +12,10 @@ vrefp vrefps 0 {vdd/2+0.35}
 rrefp vrefps vrefp 50
 vrefn vrefns 0 {vdd/2-0.35}
 rrefn vrefns vrefn 50
-cvcm vcm 0 20p
-cvcmi vcmi 0 20p
-crefp vrefp 0 20p
-crefn vrefn 0 20p
+cvcm vcm 0 200p
+cvcmi vcmi 0 200p
+crefp vrefp 0 200p
+crefn vrefn 0 200p
 iibias ibias 0 10u
 ribias ibias 0 10meg
 xbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
@@ -53,9 +53,9 @@ xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias
 xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db vdd 0 sumtrim_trim
 xcomp v2p v2n stb q qb vdd 0 sumtrim_comp
 
-.option method=gear
+.option method=gear itl4=100 abstol=1e-10 rshunt=1e12
 .save v(v1p) v(v1n) v(ph2) v(vdd)
-.tran 0.1n 1650n
+.tran 1n 1650n
 
 .control
 run
@@ -63,9 +63,10 @@ let vhalf = v(vdd)[0]/2
 meas tran t0 when v(ph2)=$&vhalf rise=1 td=1050n
 let t50 = t0 + 50n
 let tend = t0 + 500n
-meas tran v0 find v(v1p,v1n) at=$&t0
-meas tran v50 find v(v1p,v1n) at=$&t50
-meas tran vend find v(v1p,v1n) at=$&tend
+let v1d = v(v1p) - v(v1n)
+meas tran v0 find v1d at=$&t0
+meas tran v50 find v1d at=$&t50
+meas tran vend find v1d at=$&tend
 let step_v = vend - v0
 if abs(step_v) < 0.1
   echo "settle: step of $&step_v V is not a full-scale step"

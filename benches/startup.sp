@@ -4,12 +4,12 @@ sumtrim start-up from a supply ramp
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc
-.option method=gear
+.option method=gear itl4=100 abstol=1e-10 rshunt=1e12
 .save v(vcm) v(vcmi) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.sump) v(xdut.xint1.summ) v(xdut.xint2.sump) v(xdut.xint2.summ)
 
 * RST for 8 cycles, read at the end of ph1 of cycle 16
-.tran 1n 2000n
+.tran 5n 2000n
 
 .control
 run

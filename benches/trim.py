@@ -12,20 +12,23 @@ sys.path.insert(0, str(ROOT))
 from sumtrim.bitstream import read_bits, select  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "benches"))
+from run_modulator import ATTEMPTS, FAILED  # noqa: E402
+
 LEAD_IN = 49
 FIRST_WINDOW = 128
+SETTLE = 16
 FINAL_WINDOW = 200
 PERIOD = 125e-9
-REFERENCE_STEP = 0.35
 
 
 def cmim_farads(text, instance):
-    """Capacitance of one cap_cmim instance line from its drawn w and l."""
+    """Capacitance of one cap_cmim instance from its drawn w and l."""
     match = re.search(rf"(?im)^{instance}\s.*\bcap_cmim\b.*\bw=([\d.]+)u\s+l=([\d.]+)u", text)
     if not match:
         raise SystemExit(f"trim: no cap_cmim instance {instance} found")
     width, length = float(match[1]), float(match[2])
-    return (1.5e-15 * width * length + 40e-18 * 2 * (width + length))
+    return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
 
 
 def subcircuit(text, name):
@@ -36,7 +39,7 @@ def subcircuit(text, name):
 
 
 def bit_weights(netlist, int1):
-    """Weight of each trim bit in units of full scale, from the netlist's capacitors."""
+    """Magnitude of each trim bit in units of full scale, from the netlist's capacitors."""
     sampling = cmim_farads(int1, "xcsp")
     array = subcircuit(netlist, "sumtrim_trim")
     weights = []
@@ -53,71 +56,102 @@ def bit_weights(netlist, int1):
     return weights
 
 
-def trim_of(code, weights):
-    """Trim in units of full scale, positive as TRIM rises (offset binary, inverted MSB)."""
-    total = sum(weights[bit] for bit in range(5) if code >> bit & 1)
-    return total - (0 if code >> 5 & 1 else weights[5])
+def trim_of(bits, weights):
+    """Trim in units of full scale; raising TRIM raises the mean of BIT (offset binary, inverted MSB)."""
+    return sum(weights[bit] * bits[bit] for bit in range(5)) - weights[5] * (1 - bits[5])
 
 
-def select_code(mean_at_32, weights):
+def select_bits(mean_at_32, weights):
     """Successive approximation with the calibration logic's rule: a positive mean clears the bit."""
-    code = 32
+    bits = [0, 0, 0, 0, 0, 1]
     for bit in range(5, -1, -1):
-        code |= 1 << bit
-        predicted = mean_at_32 + trim_of(code, weights) - trim_of(32, weights)
-        if predicted > 0:
-            code &= ~(1 << bit)
-    return code
+        bits[bit] = 1
+        if mean_at_32 + trim_of(bits, weights) > 0:
+            bits[bit] = 0
+    return bits
 
 
-def run(folder, name, code, window, header, netlist):
-    cycles = LEAD_IN + window - 1
-    deck = f"""sumtrim trim run at code {code}
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/sumtrim_int1.spice
-.include {ROOT}/cells/sumtrim_int2.spice
-.include {ROOT}/cells/sumtrim.spice
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code={code} powerup=0
-.include {ROOT}/benches/modulator.inc
-.option interp method=gear
-.save v(bit)
-.tran 125n {cycles * PERIOD:.6e}
-.control
-run
-wrdata {name}.txt v(bit)
-.endc
-.end
-"""
-    (folder / f"{name}.sp").write_text(deck)
-    print(f"trim: running {name} ({LEAD_IN + window} cycles)", flush=True)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"(?im)^\s*error", result.stdout + result.stderr):
-        raise SystemExit(f"trim: ngspice failed on {name}, see {folder / (name + '.log')}")
-    bits = read_bits(folder / f"{name}.txt", float(os.environ["SIGNOFF_VDD"]))
-    return sinc2_mean(select(bits, LEAD_IN, window), window)
+def control(weights, vdd):
+    """The deck's search: the same rule in ngspice's own language, applied in the run."""
+    first, last = LEAD_IN, LEAD_IN + FIRST_WINDOW - 1
+    half = FIRST_WINDOW // 2
+    lines = [
+        f"stop when time > {last * PERIOD:.6e}",
+        "run",
+        f"let seg = v(bit)[{first},{last}]",
+        f"let sgn = 2*(seg gt {vdd / 2}) - 1",
+        f"let k = vector({FIRST_WINDOW})",
+        f"let mean32 = mean(({half} - abs(k - {half}))*sgn)*{FIRST_WINDOW}/{half * half}",
+        "let b0 = 0", "let b1 = 0", "let b2 = 0", "let b3 = 0", "let b4 = 0", "let b5 = 1",
+    ]
+    trim = " + ".join(f"b{bit}*{weights[bit]:.8e}" for bit in range(5)) + f" - (1-b5)*{weights[5]:.8e}"
+    for bit in range(5, -1, -1):
+        lines += [f"let b{bit} = 1", f"if mean32 + {trim} > 0", f"  let b{bit} = 0", "end"]
+    for bit in range(6):
+        lines += [f"let level = b{bit}*{vdd}", f"alter vt{bit} = $&level"]
+    lines += ["delete all", "resume", "print mean32 b0 b1 b2 b3 b4 b5", "wrdata bits.txt v(bit)"]
+    return "\n".join(lines)
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     weights = bit_weights(Path(netlist).read_text(), (ROOT / "cells/sumtrim_int1.spice").read_text())
+    cycles = LEAD_IN + FIRST_WINDOW + SETTLE + FINAL_WINDOW - 1
 
-    # measure at no trim, pick the code, measure again
-    mean_at_32 = run(folder, "code32", 32, FIRST_WINDOW, header, netlist)
-    code = select_code(mean_at_32, weights)
-    mean = run(folder, "selected", code, FINAL_WINDOW, header, netlist)
+    # write the deck: code 32, the search, then the selected code
+    deck = f"""sumtrim offset trim
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/sumtrim_int1.spice
+.include {ROOT}/cells/sumtrim_int2.spice
+.include {ROOT}/cells/sumtrim.spice
+.param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0
+.include {ROOT}/benches/modulator.inc
+.option interp {{options}}
+.save v(bit)
+.tran 125n {cycles * PERIOD:.6e}
+.control
+{control(weights, vdd)}
+.endc
+.end
+"""
 
-    lsb_mv = offset_mv(weights[0])
+    # run it, repeating a run that ngspice stops with the next setting
+    for attempt, options in enumerate(ATTEMPTS, 1):
+        (folder / f"trim{attempt}.sp").write_text(deck.replace("{options}", options))
+        print(f"trim: attempt {attempt}, {cycles + 1} cycles with {options}", flush=True)
+        result = subprocess.run(["ngspice", "-b", f"trim{attempt}.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / f"trim{attempt}.log").write_text(log)
+        trouble = FAILED.search(log)
+        if result.returncode == 0 and not trouble:
+            break
+        print(f"trim: attempt {attempt} failed: {trouble[0] if trouble else result.returncode}", flush=True)
+    else:
+        raise SystemExit(f"trim: every attempt failed, see {folder}")
+
+    # check the deck's choice against the same rule here
+    bits = read_bits(folder / "bits.txt", vdd)
+    mean_at_32 = sinc2_mean(select(bits, LEAD_IN, FIRST_WINDOW), FIRST_WINDOW)
+    chosen = select_bits(mean_at_32, weights)
+    applied = [int(round(float(re.search(rf"(?m)^b{bit}\s*=\s*(\S+)", log)[1]))) for bit in range(6)]
+    if chosen != applied:
+        raise SystemExit(f"trim: the deck applied bits {applied}, the rule gives {chosen}")
+    code = sum(bit << index for index, bit in enumerate(chosen))
+
+    # measure at the selected code
+    final = select(bits, LEAD_IN + FIRST_WINDOW + SETTLE, FINAL_WINDOW)
+    mean = sinc2_mean(final, FINAL_WINDOW)
     print(f"code = {code}")
     print(f"untrimmed_mv = {offset_mv(mean_at_32):.4f}")
-    print(f"predicted_mv = {offset_mv(mean_at_32 + trim_of(code, weights)):.4f}")
+    print(f"predicted_mv = {offset_mv(mean_at_32 + trim_of(chosen, weights)):.4f}")
     print(f"offset_signed_mv = {offset_mv(mean):.4f}")
     print(f"offset_mv = {abs(offset_mv(mean)):.4f}")
-    print(f"lsb_mv = {lsb_mv:.4f}")
-    print(f"span_low_mv = {offset_mv(trim_of(0, weights)):.3f}")
-    print(f"span_high_mv = {offset_mv(trim_of(63, weights)):.3f}")
+    print(f"lsb_mv = {offset_mv(weights[0]):.4f}")
+    print(f"span_low_mv = {offset_mv(trim_of([0] * 6, weights)):.3f}")
+    print(f"span_high_mv = {offset_mv(trim_of([1] * 6, weights)):.3f}")
 
 
 if __name__ == "__main__":

@@ -22,4 +22,20 @@ xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias
 + rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd vss sumtrim_int2
 xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db vdd vss sumtrim_trim
 xcomp v2p v2n stb bit bitb vdd vss sumtrim_comp
+
+* estimated wiring of the clock tree
+xwph1 ph1 vss cparasitic c=40f
+xwph1b ph1b vss cparasitic c=40f
+xwph1d ph1d vss cparasitic c=60f
+xwph1db ph1db vss cparasitic c=60f
+xwph2 ph2 vss cparasitic c=40f
+xwph2b ph2b vss cparasitic c=40f
+xwph2d ph2d vss cparasitic c=40f
+xwph2db ph2db vss cparasitic c=40f
+xwdp dp vss cparasitic c=30f
+xwdpb dpb vss cparasitic c=30f
+xwdn dn vss cparasitic c=30f
+xwdnb dnb vss cparasitic c=30f
+xwstb stb vss cparasitic c=5f
+xwbit bit vss cparasitic c=10f
 .ends sumtrim

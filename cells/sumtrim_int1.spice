@@ -6,14 +6,14 @@
 * input or common mode, static during a run
 * Both halves are in weak inversion at VCM at ss, 1.08 V and -40 C, so these gates are
 * 20 times the 2u/4u gate (48 kohm there) to stay near 2.4 kohm in series with Cs1.
-xcalp1 inp insp calb cal vdd vss sumtrim_tg wn=40u wp=80u
-xcalp0 vcm insp cal calb vdd vss sumtrim_tg wn=40u wp=80u
-xcaln1 inn insn calb cal vdd vss sumtrim_tg wn=40u wp=80u
-xcaln0 vcm insn cal calb vdd vss sumtrim_tg wn=40u wp=80u
+xcalp1 inp insp calb cal vdd vss sumtrim_tg wn=40u wp=80u ng=8
+xcalp0 vcm insp cal calb vdd vss sumtrim_tg wn=40u wp=80u ng=8
+xcaln1 inn insn calb cal vdd vss sumtrim_tg wn=40u wp=80u ng=8
+xcaln0 vcm insn cal calb vdd vss sumtrim_tg wn=40u wp=80u ng=8
 
 * bottom plates, sampled in ph1d and steered to the DAC reference in ph2d
-xsinp insp botp ph1d ph1db vdd vss sumtrim_tg wn=40u wp=80u ; input near VCM, 2.4 kohm at ss
-xsinn insn botn ph1d ph1db vdd vss sumtrim_tg wn=40u wp=80u
+xsinp insp botp ph1d ph1db vdd vss sumtrim_tg wn=40u wp=80u ng=8 ; input near VCM, 2.4 kohm at ss
+xsinn insn botn ph1d ph1db vdd vss sumtrim_tg wn=40u wp=80u ng=8
 xdpp botp vrefp dp dpb vdd vss sumtrim_tg wn=4u wp=8u ; references 0.35 V off VCM, one half strong
 xdnp botp vrefn dn dnb vdd vss sumtrim_tg wn=4u wp=8u
 xdpn botn vrefn dp dpb vdd vss sumtrim_tg wn=4u wp=8u
@@ -49,8 +49,8 @@ xcin v1n sump cap_cmim w=57.68u l=57.68u
 * reset of summing nodes and outputs
 xrstm summ vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
 xrstp sump vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
-xrstop v1p vcm rst rstb vdd vss sumtrim_tg wn=10u wp=20u ; 5 pF to VCM well inside 8 cycles at ss
-xrston v1n vcm rst rstb vdd vss sumtrim_tg wn=10u wp=20u
+xrstop v1p vcm rst rstb vdd vss sumtrim_tg wn=10u wp=20u ng=2 ; 5 pF to VCM well inside 8 cycles at ss
+xrston v1n vcm rst rstb vdd vss sumtrim_tg wn=10u wp=20u ng=2
 
 * amplifier, common-mode loop closed here
 xota sump summ v1p v1n cmfb cmfb vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss sumtrim_ota1

@@ -4,14 +4,14 @@
 + rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd vss
 
 * Cs2a bottom plates, v1 in ph1d and VCM in ph2d
-xsap v1p bap ph1d ph1db vdd vss sumtrim_tg wn=20u wp=40u ; near VCM, 4.8 kohm on 0.31 pF at ss
-xsan v1n ban ph1d ph1db vdd vss sumtrim_tg wn=20u wp=40u
-xcap bap vcm ph2d ph2db vdd vss sumtrim_tg wn=20u wp=40u
-xcan ban vcm ph2d ph2db vdd vss sumtrim_tg wn=20u wp=40u
+xsap v1p bap ph1d ph1db vdd vss sumtrim_tg wn=20u wp=40u ng=4 ; near VCM, 4.8 kohm on 0.31 pF at ss
+xsan v1n ban ph1d ph1db vdd vss sumtrim_tg wn=20u wp=40u ng=4
+xcap bap vcm ph2d ph2db vdd vss sumtrim_tg wn=20u wp=40u ng=4
+xcan ban vcm ph2d ph2db vdd vss sumtrim_tg wn=20u wp=40u ng=4
 
 * Cs2b bottom plates, VCM in ph1d and the DAC reference in ph2d
-xsbp bbp vcm ph1d ph1db vdd vss sumtrim_tg wn=8u wp=16u ; VCM at ss, 12 kohm on 0.125 pF
-xsbn bbn vcm ph1d ph1db vdd vss sumtrim_tg wn=8u wp=16u
+xsbp bbp vcm ph1d ph1db vdd vss sumtrim_tg wn=8u wp=16u ng=2 ; VCM at ss, 12 kohm on 0.125 pF
+xsbn bbn vcm ph1d ph1db vdd vss sumtrim_tg wn=8u wp=16u ng=2
 xdpp bbp vrefp dp dpb vdd vss sumtrim_tg wn=1u wp=2u
 xdnp bbp vrefn dn dnb vdd vss sumtrim_tg wn=1u wp=2u
 xdpn bbn vrefn dp dpb vdd vss sumtrim_tg wn=1u wp=2u

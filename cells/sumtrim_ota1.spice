@@ -53,4 +53,11 @@ xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 * reset
 xsrst cmo vbp rst rstb vdd vss sumtrim_tg
 
+* estimated wiring
+xwx1p x1p vss cparasitic c=8f
+xwx1m x1m vss cparasitic c=8f
+xwtail tail vss cparasitic c=5f
+xwcmo cmo vss cparasitic c=5f
+xwcmi cmi vss cparasitic c=5f
+
 .ends sumtrim_ota1

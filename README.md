@@ -1,0 +1,96 @@
+# sumtrim
+
+sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
+
+The whole modulator exists at transistor level and converts at the typical corner, but its long runs do not fit in CI yet. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+            +-----------+        +-----------+        +------------+
+ INP,INN -->| int1      |--v1--->| int2      |--v2--->| comparator |--> BIT
+ (Cs1 1 pF) | ota1+CMFB |        | ota2+CMFB |   |    | + SR latch |
+            +-----------+        +-----------+   |    +------------+
+              ^   ^   ^              ^           |          |
+  trim array -+   |   +-- Cr <-------|-----------+          |
+  (6 bit)         +------ DAC1 <-----+---- DAC2 <-----------+
+            phase generator: CLK -> ph1, ph1d, ph2, ph2d, strobe
+```
+
+In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v2 and v2 += 0.625 v1 - 0.25 y, with gr·0.625 = 8.0e-4 from the resonator capacitor Cr, which moves the two zeros of the noise transfer function off DC. Both integrators are delaying, with bottom-plate sampling. The input and v1 are sampled in ph1, both integrators integrate in ph2, and the comparator strobes early in ph1. Every switch is a transmission gate.
+
+| Cell | Contents |
+|---|---|
+| `cells/sumtrim_ota1.spice` | two-stage Miller OTA, PMOS input pair, rppd common-mode resistors and nulling resistors, cap_cmim Miller capacitors, switched-capacitor CMFB on the second-stage loads |
+| `cells/sumtrim_ota2.spice` | the same OTA at half the currents and widths |
+| `cells/sumtrim_int1.spice` | ota1, Cs1 = 1 pF, Ci1 = 5 pF, Cr = 6.4 fF, input and DAC switches, CAL input short, reset of summing nodes and outputs |
+| `cells/sumtrim_int2.spice` | ota2, Cs2a = 0.3125 pF, Cs2b = 0.125 pF, Ci2 = 0.5 pF and their switches |
+| `cells/sumtrim_tg.spice` | transmission gate, sized per use |
+| `cells/sumtrim_phases.spice` | non-overlapping phases, delayed phases, DAC steering and strobe from CLK |
+| `cells/sumtrim_comp.spice` | StrongARM latch, buffered into a set-reset latch |
+| `cells/sumtrim_trim.spice` | 6-bit offset-binary array of 2.2 fF units, bridged bit 0, inverted MSB |
+| `cells/sumtrim.spice` | top level, bias diode and the estimated wiring of the clock tree |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | 8 MHz clock, 50 % duty |
+| IBIAS | input | 10 µA sunk from VDD through the bias diode |
+| VCM | input | VDD/2, input and output common mode |
+| VCMI | input | 0.3 V, OTA input common mode |
+| VREFP, VREFN | input | VCM ± 0.35 V |
+| INP, INN | input | differential input, full scale ±0.7 V |
+| RST | input | high holds both summing nodes at VCMI, both outputs at VCM and both CMFB nodes at their bias |
+| CAL | input | high shorts the sampled input to VCM |
+| TRIM[5:0] | input | offset-binary trim code, 32 is no trim, LSB 0.77 mV; raising TRIM raises the mean of BIT |
+| BIT | output | bitstream, 1 when the input is positive |
+
+The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and VCM, VCMI, VREFP and VREFN through 50 Ω with 200 pF of decoupling at the pin.
+
+## Results
+
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads. None is from the model or from a layout. The figures are from `signoff run signoff/sumtrim.toml` on this machine on 2026-12-23 (SIGNOFF OPEN, 175 s of wall time on 8 cores), recorded with every corner in `doc/results.rst`.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| ota1 phase margin, differential | ≥ 60° | 78.6° | 68.2° (fast) | met |
+| ota1 phase margin, CMFB | ≥ 60° | 84.4° | 75.2° (slow) | met |
+| ota2 phase margin, differential | ≥ 60° | 86.0° | 79.1° (fast) | met |
+| ota2 phase margin, CMFB | ≥ 60° | 78.8° | 72.2° (slow) | met |
+| first OTA offset, worst of 20 seeds | ≤ 15 mV | 2.80 mV | | met |
+| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0044 % | 0.177 % (slow) | missed at slow, pending |
+| power | ≤ 1.2 mW | 0.583 mW | | met |
+| start-up common-mode error | ≤ 20 mV | 12.6 mV | 37.3 mV (fast) | missed at fast, pending |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | no figure | | pending, outside CI |
+| transfer error at three DC inputs | ≤ 1 % FS | no figure | | pending, outside CI |
+| offset after trim, 20 seeds | ≤ 3 mV | no figure | | pending, outside CI |
+| SNDR, model | ≥ 70 dB | no figure | | pending, model not built |
+
+The first OTA's gain curve fitted at tt over ±0.4 V of differential output gives A0 = 812 (58.2 dB), q2 = 0.376 V⁻² and q4 = 0.143 V⁻⁴ (run `signoff sim signoff/sumtrim.toml ota1_gain --corner tt`, 2026-12-23).
+
+## CPU cost and CI time
+
+The assembled modulator costs 1.9 s of CPU a cycle at the slow corner (the power bench, 112 cycles in 212 s of one ngspice thread, with trapezoidal integration, while seven other simulations ran on the machine, 2026-12-23). With gear integration, which stops less often, it was 3.2 s a cycle under the same load. The spectrum row alone is 2096 cycles and the trim row 60 runs of 393 cycles, so the long modulator rows need about 20 to 25 CPU-hours, far above what CI can run. They are therefore in `long/sumtrim.toml`, run by `make long`, and stand in `signoff/pending`. The signoff run of the short benches that CI runs took 175 s of wall time on 8 cores, well inside the 30-minute aim, but only because the long rows are left out of it. With them it would be about 20 CPU-hours, roughly 2.5 hours on 8 cores, or five times the aim.
+
+ngspice also stops some modulator runs with 'timestep too small' at the comparator strobe edge. The modulator benches repeat such a run with two other integration settings, and report a failure when all three stop. The cause is not found yet (see `doc/design_notes.rst`).
+
+## Use
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off tool `signoff`, which this project uses but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make test` | installs the Python packages, runs pytest and `signoff run` on each configuration in `signoff/` |
+| `make demo` | runs the spectrum bench at tt and draws `doc/spectrum_tt.png` (about two CPU-hours) |
+| `make long` | runs the spectrum, transfer and trim benches outside CI |
+| `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
+
+The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
+- `doc/design_notes.rst`: each design failure met, with its cause and fix.
+- `doc/results.rst`: the figures of the last recorded runs.
