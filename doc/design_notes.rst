@@ -69,14 +69,18 @@ spectrum, transfer and trim rows do not fit in CI (pending).
 Solver stops at the comparator strobe
 -------------------------------------
 ngspice stops many modulator runs with 'timestep too small', always at the
-rising edge of the strobe, at any step down to 1e-19 s, with either
-integration method, and whatever decoupling the reference pins have. The node
-it names, vcm, is a red herring: after vcm was split into separate nets for
-each block, it named the net that was left. With the strobe held low the same
-runs do not stop, so the comparator's evaluation starts it, but the cause is
-not found. The modulator benches therefore repeat a stopped run from the start
-with two other integration settings and report a failure when all three stop.
-The long benches still stop in most attempts (pending).
+start of the rising edge of the strobe, at any step down to 1e-19 s, with
+either integration method, and whatever decoupling the reference pins have.
+The node it names, vcm, is a red herring: after vcm was split into separate
+nets for each block, it named the net that was left. Runs with the strobe held
+low, or with the set-reset latch replaced by plain inverters, did not stop,
+but both change the state of the loop (it saturates, or the DAC never
+switches), so they do not prove that the comparator is the cause. A NAND latch
+in place of the NOR latch, larger wire loads inside the comparator, ng = 1
+gates, cshunt, gmin, xmu and larger or smaller decoupling all still stopped.
+The cause is not found. The modulator benches repeat a stopped run from the
+start with two other integration settings and report a failure when all
+three stop, and the long benches still stop in most attempts (pending).
 
 Reset fights the first OTA
 --------------------------

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts at the typical corner, but its long runs do not fit in CI yet. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level. Its short runs (power, start-up, settling) finish at every corner in CI. A 248-cycle run at tt read a 200-cycle sinc2 mean of 0.2994 for a DC input of 0.3 of full scale (a `signoff sim` trial with trapezoidal integration on 2026-12-23, before the wide gates were split into fingers and the wire loads were added), but no long run has finished with the final circuit, and the long runs do not fit in CI. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -74,7 +74,7 @@ The first OTA's gain curve fitted at tt over ±0.4 V of differential output give
 
 The assembled modulator costs 1.9 s of CPU a cycle at the slow corner (the power bench, 112 cycles in 212 s of one ngspice thread, with trapezoidal integration, while seven other simulations ran on the machine, 2026-12-23). With gear integration, which stops less often, it was 3.2 s a cycle under the same load. The spectrum row alone is 2096 cycles and the trim row 60 runs of 393 cycles, so the long modulator rows need about 20 to 25 CPU-hours, far above what CI can run. They are therefore in `long/sumtrim.toml`, run by `make long`, and stand in `signoff/pending`. The signoff run of the short benches that CI runs took 175 s of wall time on 8 cores, well inside the 30-minute aim, but only because the long rows are left out of it. With them it would be about 20 CPU-hours, roughly 2.5 hours on 8 cores, or five times the aim.
 
-ngspice also stops some modulator runs with 'timestep too small' at the comparator strobe edge. The modulator benches repeat such a run with two other integration settings, and report a failure when all three stop. The cause is not found yet (see `doc/design_notes.rst`).
+ngspice also stops most long modulator runs with 'timestep too small' at the strobe edge, so no transistor spectrum has finished yet. The modulator benches repeat a stopped run with two other integration settings and report a failure when all three stop. The short modulator benches in CI finished at every corner. The cause is not found yet (see `doc/design_notes.rst`).
 
 ## Use
 
