@@ -15,8 +15,8 @@ from sumtrim.sinc2 import sinc2_mean  # noqa: E402
 from sumtrim.spectrum import sndr  # noqa: E402
 
 # Integration settings, tried in this order. ngspice stops some runs with 'timestep
-# too small' at node vcm on the strobe edge; such a run is repeated from the start
-# with the next setting, and every attempt keeps its own log.
+# too small' on the strobe edge; such a run is repeated from the start with the
+# next setting, and every attempt keeps its own log.
 ATTEMPTS = [
     "reltol=2e-3 abstol=1e-10 rshunt=1e12",
     "method=gear itl4=100 abstol=1e-10 rshunt=1e12",
@@ -44,21 +44,26 @@ def deck_text(template, header, netlist, options):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body])
 
 
-def simulate(template, folder):
-    """Run the deck, trying each setting until one finishes. Returns the log of the run that did."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+def run_attempts(name, folder, deck_for):
+    """Run deck_for(options) for each setting until one finishes. Returns the log of the run that did."""
     for attempt, options in enumerate(ATTEMPTS, 1):
-        deck = folder / f"attempt{attempt}.sp"
-        deck.write_text(deck_text(template, header, netlist, options))
-        print(f"{template.stem}: attempt {attempt} with {options}", flush=True)
+        deck = folder / f"{name}{attempt}.sp"
+        deck.write_text(deck_for(options))
+        print(f"{name}: attempt {attempt} with {options}", flush=True)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
         log = result.stdout + result.stderr
-        (folder / f"attempt{attempt}.log").write_text(log)
+        (folder / f"{name}{attempt}.log").write_text(log)
         trouble = FAILED.search(log)
         if result.returncode == 0 and not trouble:
             return log
-        print(f"{template.stem}: attempt {attempt} failed: {trouble[0] if trouble else result.returncode}", flush=True)
-    raise SystemExit(f"{template.stem}: every attempt failed, see {folder}")
+        print(f"{name}: attempt {attempt} failed: {trouble[0] if trouble else result.returncode}", flush=True)
+    raise SystemExit(f"{name}: every attempt failed, see {folder}")
+
+
+def simulate(template, folder):
+    """Run the bench deck at the corner, with the settings tried in turn."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    return run_attempts(template.stem, folder, lambda options: deck_text(template, header, netlist, options))
 
 
 def measure_spectrum(folder, vdd):

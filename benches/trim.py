@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ from sumtrim.bitstream import read_bits, select  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
-from run_modulator import ATTEMPTS, FAILED  # noqa: E402
+from run_modulator import run_attempts  # noqa: E402
 
 LEAD_IN = 49
 FIRST_WINDOW = 128
@@ -119,18 +118,8 @@ def main():
 """
 
     # run it, repeating a run that ngspice stops with the next setting
-    for attempt, options in enumerate(ATTEMPTS, 1):
-        (folder / f"trim{attempt}.sp").write_text(deck.replace("{options}", options))
-        print(f"trim: attempt {attempt}, {cycles + 1} cycles with {options}", flush=True)
-        result = subprocess.run(["ngspice", "-b", f"trim{attempt}.sp"], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"trim{attempt}.log").write_text(log)
-        trouble = FAILED.search(log)
-        if result.returncode == 0 and not trouble:
-            break
-        print(f"trim: attempt {attempt} failed: {trouble[0] if trouble else result.returncode}", flush=True)
-    else:
-        raise SystemExit(f"trim: every attempt failed, see {folder}")
+    print(f"trim: {cycles + 1} cycles", flush=True)
+    log = run_attempts("trim", folder, lambda options: deck.replace("{options}", options))
 
     # check the deck's choice against the same rule here
     bits = read_bits(folder / "bits.txt", vdd)
