@@ -36,6 +36,7 @@ cinm inm 0 0.5p
 xcmp inp inm stb q qb vddc 0 sumtrim_comp
 
 .save v(vdd) v(stb) v(q) v(qb) v(inp) v(inm) v(inps) v(inms) i(vddc)
+.option method=gear
 * Keep the 20 ps step: from 0.1 ns up, numerical error outweighs 1 mV and every decision
 * comes out inverted.
 .tran 20p 700n

@@ -31,8 +31,9 @@ c13 stb 0 10f
 
 .save v(vdd) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db)
 .save v(dp) v(dpb) v(dn) v(dnb) v(stb) i(vdd)
+.option method=gear
 * Keep the 20 ps step: ngspice never steps further, and the edge times need it.
-.tran 20p 272n
+.tran 20p 290n
 
 .control
 run

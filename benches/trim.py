@@ -2,6 +2,7 @@
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,9 +12,7 @@ sys.path.insert(0, str(ROOT))
 from sumtrim.bitstream import read_bits, select  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-from run_modulator import run_attempts  # noqa: E402
-
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error")
 LEAD_IN = 49
 FIRST_WINDOW = 128
 SETTLE = 16
@@ -108,7 +107,7 @@ def main():
 .include {ROOT}/cells/sumtrim.spice
 .param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0
 .include {ROOT}/benches/modulator.inc
-.option interp {{options}}
+.option interp method=gear itl4=100 abstol=1e-10 rshunt=1e12
 .save v(bit)
 .tran 125n {cycles * PERIOD:.6e}
 .control
@@ -117,9 +116,15 @@ def main():
 .end
 """
 
-    # run it, repeating a run that ngspice stops with the next setting
+    # run it once; a run that ngspice stops fails the bench
     print(f"trim: {cycles + 1} cycles", flush=True)
-    log = run_attempts("trim", folder, lambda options: deck.replace("{options}", options))
+    (folder / "trim.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "trim.log").write_text(log)
+    trouble = FAILED.search(log)
+    if result.returncode or trouble:
+        raise SystemExit(f"trim: ngspice failed ({trouble[0] if trouble else result.returncode}), see {folder}/trim.log")
 
     # check the deck's choice against the same rule here
     bits = read_bits(folder / "bits.txt", vdd)

@@ -25,14 +25,21 @@ xa1p a1 o1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xa2n a2 o2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xa2p a2 o2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* NOR SR latch
-xq1n q a2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1         $ drives bit into the phase generator
-xq2n q qb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xq1p qs a2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xq2p q qb qs vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xqb1n qb a1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xqb2n qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xqb1p qbs a1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xqb2p qb q qbs vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* Set-reset latch
+* Ratioed: the set and reset pull-downs overpower the small keeper inverters. Unlike a NOR
+* or NAND latch it has no stacked node that a decision edge can kick beyond the rails.
+xsetn l a2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ about 8 times the keeper
+xrsetn lb a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xkln l lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xklp l lb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+xklbn lb l vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xklbp lb l vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+
+* Output buffers
+* They drive the DAC steering gates through a pass gate, 0.15 pF each.
+xqn q lb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xqp q lb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xqbn qb l vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xqbp qb l vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 
 .ends sumtrim_comp

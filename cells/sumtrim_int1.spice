@@ -47,10 +47,11 @@ xcip v1p summ cap_cmim w=57.68u l=57.68u
 xcin v1n sump cap_cmim w=57.68u l=57.68u
 
 * reset of summing nodes and outputs
+* The outputs are shorted to each other, not tied to VCM, so that the CMFB keeps running
+* through RST and leaves it already settled at the corner's own CMFB level.
 xrstm summ vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
 xrstp sump vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
-xrstop v1p vcm rst rstb vdd vss sumtrim_tg wn=10u wp=20u ng=2 ; 5 pF to VCM well inside 8 cycles at ss
-xrston v1n vcm rst rstb vdd vss sumtrim_tg wn=10u wp=20u ng=2
+xrsto v1p v1n rst rstb vdd vss sumtrim_tg wn=4u wp=8u ; 2.5 pF in 60 ns at ss, 16 time constants in RST
 
 * amplifier, common-mode loop closed here
 xota sump summ v1p v1n cmfb cmfb vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss sumtrim_ota1

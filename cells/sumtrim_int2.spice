@@ -33,11 +33,10 @@ xtsn top2n sump ph2 ph2b vdd vss sumtrim_tg wn=2u wp=2u
 xcip v2p summ cap_cmim w=18.2u l=18.2u
 xcin v2n sump cap_cmim w=18.2u l=18.2u
 
-* reset of summing nodes and outputs
+* reset of summing nodes and outputs, the outputs shorted to each other as in sumtrim_int1
 xrstm summ vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
 xrstp sump vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
-xrstop v2p vcm rst rstb vdd vss sumtrim_tg wn=2u wp=4u
-xrston v2n vcm rst rstb vdd vss sumtrim_tg wn=2u wp=4u
+xrsto v2p v2n rst rstb vdd vss sumtrim_tg wn=2u wp=4u
 
 * amplifier, common-mode loop closed here
 xota sump summ v2p v2n cmfb cmfb vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss sumtrim_ota2

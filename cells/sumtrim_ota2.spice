@@ -50,7 +50,10 @@ xs2am am outm ph2 ph2b vdd vss sumtrim_tg
 xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 
 * reset
-xsrst cmo vbp rst rstb vdd vss sumtrim_tg
+* Short the first-stage outputs during RST so that the output reset gate carries only
+* mismatch current instead of the amplified offset. The CMFB node is not reset: its
+* loop runs through RST.
+xsdiff x1p x1m rst rstb vdd vss sumtrim_tg wn=1u wp=2u
 
 * estimated wiring
 xwx1p x1p vss cparasitic c=8f

@@ -7,73 +7,85 @@ xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives two gates on
 xclkp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Phase 1 start gate
-* Start a phase only after the other family is off. The long NMOS stack makes the
-* start edge slow on purpose: it sets the non-overlap gap.
-xm1na m1 clk m1s vss sg13_lv_nmos w=0.3u l=4u ng=1         $ gap delay
-xm1nb m1s ph2db vss vss sg13_lv_nmos w=0.3u l=4u ng=1      $ gap delay
-xm1pa m1 clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1      $ fast stop on the clock
-xm1pb m1 ph2db vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* Pass the clock only while the delayed phase 2 is off. A gate with a pull-down has no
+* stacked node for a clock edge to kick beyond the rails.
+xg1 clk g1 ph2db ph2d vdd vss sumtrim_tg wn=0.5u wp=1u
+xg1off g1 ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Phase 1 gap delay
+* All delays are RC stages of the kit's passives, so they move with the resistor and
+* capacitor corners only, and no long-channel gate couples a fast edge into a weak node.
+xr1 g1 r1 vss rppd w=0.5u l=38u b=1                        $ 40 kohm, 4 ns with 100 fF
+xc1 r1 vss cap_cmim w=8u l=8u                              $ 100 fF
 
 * Phase 1 drivers
-xb1n b1 m1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ restores the slow start edge
-xb1p b1 m1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xa1n a1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        $ slow input ramp, keep the crowbar small
+xa1p a1 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xb1n b1 a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xb1p b1 a1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
 xph1bn ph1b b1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF, keeps complement skew low
 xph1bp ph1b b1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xph1n ph1 ph1b vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
 xph1p ph1 ph1b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 
 * Phase 1 delayed drivers
-xs1n s1 ph1b vss vss sg13_lv_nmos w=0.3u l=3.5u ng=1       $ bottom-plate delay
-xs1p s1 ph1b vdd vdd sg13_lv_pmos w=0.6u l=3.5u ng=1       $ bottom-plate delay
-xs1bn s1b s1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ restores the slow edge
-xs1bp s1b s1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xr1d ph1 s1 vss rppd w=0.5u l=24u b=1                      $ 25 kohm, 2.5 ns bottom-plate delay
+xc1d s1 vss cap_cmim w=8u l=8u
+xs1bn s1b s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs1bp s1b s1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xph1dn ph1d s1b vss vss sg13_lv_nmos w=5u l=0.13u ng=1     $ 0.3 pF
 xph1dp ph1d s1b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xph1dbn ph1db ph1d vss vss sg13_lv_nmos w=5u l=0.13u ng=1  $ 0.3 pF, last of the family to stop
 xph1dbp ph1db ph1d vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 
 * Phase 2 start gate
-xm2na m2 clkb m2s vss sg13_lv_nmos w=0.3u l=4u ng=1        $ gap delay
-xm2nb m2s ph1db vss vss sg13_lv_nmos w=0.3u l=4u ng=1      $ gap delay
-xm2pa m2 clkb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1     $ fast stop on the clock
-xm2pb m2 ph1db vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xg2 clkb g2 ph1db ph1d vdd vss sumtrim_tg wn=0.5u wp=1u
+xg2off g2 ph1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Phase 2 gap delay
+xr2 g2 r2 vss rppd w=0.5u l=38u b=1                        $ 40 kohm
+xc2 r2 vss cap_cmim w=8u l=8u                              $ 100 fF
 
 * Phase 2 drivers
-xb2n b2 m2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1          $ restores the slow start edge
-xb2p b2 m2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xa2n a2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xa2p a2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xb2n b2 a2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xb2p b2 a2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
 xph2bn ph2b b2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
 xph2bp ph2b b2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xph2n ph2 ph2b vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
 xph2p ph2 ph2b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 
 * Phase 2 delayed drivers
-xs2n s2 ph2b vss vss sg13_lv_nmos w=0.3u l=3.5u ng=1       $ bottom-plate delay
-xs2p s2 ph2b vdd vdd sg13_lv_pmos w=0.6u l=3.5u ng=1       $ bottom-plate delay
-xs2bn s2b s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1        $ restores the slow edge
-xs2bp s2b s2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
+xr2d ph2 s2 vss rppd w=0.5u l=24u b=1                      $ 25 kohm
+xc2d s2 vss cap_cmim w=8u l=8u
+xs2bn s2b s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs2bp s2b s2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xph2dn ph2d s2b vss vss sg13_lv_nmos w=4u l=0.13u ng=1     $ 0.2 pF
 xph2dp ph2d s2b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 xph2dbn ph2db ph2d vss vss sg13_lv_nmos w=4u l=0.13u ng=1  $ 0.2 pF, last of the family to stop
 xph2dbp ph2db ph2d vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 
 * Reference steering
-* Gate the references from ph2db so that dp and dn line up with ph2d.
-xdpna dp ph2db vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 0.1 pF
-xdpnb dp bitb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdppa dps bitb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1      $ series pair, 0.1 pF
-xdppb dp ph2db dps vdd sg13_lv_pmos w=8u l=0.13u ng=1
+* Pass the held decision to the DAC gates during ph2d and pull them low otherwise, so that
+* dp and dn line up with ph2d without a stacked gate.
+xdpg bit dp ph2d ph2db vdd vss sumtrim_tg wn=2u wp=4u      $ 0.1 pF from the latch buffer
+xdpoff dp ph2db vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xdpbn dpb dp vss vss sg13_lv_nmos w=2u l=0.13u ng=1        $ 0.1 pF
 xdpbp dpb dp vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
-xdnna dn ph2db vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ 0.1 pF
-xdnnb dn bit vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-xdnpa dns bit vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1       $ series pair, 0.1 pF
-xdnpb dn ph2db dns vdd sg13_lv_pmos w=8u l=0.13u ng=1
+xdng bitb dn ph2d ph2db vdd vss sumtrim_tg wn=2u wp=4u
+xdnoff dn ph2db vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xdnbn dnb dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1        $ 0.1 pF
 xdnbp dnb dn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 
 * Comparator strobe
-* Strobe with ph1d so that the decision follows the bottom-plate switching of ph1.
-xstbn stb s1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ about 10 fF of strobe load
-xstbp stb s1b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+* Strobe about 1 ns into ph1, after the top plates have switched and before ph1d
+* connects Cr to the second integrator's output, so that the comparator sees a quiet input.
+xr1s ph1 s3 vss rppd w=0.5u l=11u b=1                      $ 12 kohm, 1.2 ns
+xc1s s3 vss cap_cmim w=8u l=8u
+xs3bn s3b s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs3bp s3b s3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xstbn stb s3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ about 10 fF of strobe load
+xstbp stb s3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 .ends sumtrim_phases
