@@ -29,8 +29,8 @@ bvid vid 0 v = 100*(v(target) - (v(outp) - v(outm)))
 binp inp 0 v = {vcmi} + 0.5*v(vid)
 binm inm 0 v = {vcmi} - 0.5*v(vid)
 
-* cmo at the clocked loop's steady state, average(out) + vbp - vcm
-bcmo cmref 0 v = 0.5*(v(outp) + v(outm)) + v(vbp) - v(vcm)
+* cmo at the clocked loop's steady state, average(out) + cmr - vcm
+bcmo cmref 0 v = 0.5*(v(outp) + v(outm)) + v(xdut.cmr) - v(vcm)
 lcmo cmref cmo 1meg
 vcmloop cmo cmi 0
 

@@ -25,7 +25,7 @@ xcrossm x1m x1p vss vss sg13_lv_nmos w=0.5u l=1u ng=1
 * stage 2
 xdrvp outp x1p vss vss sg13_lv_nmos w=32u l=1u ng=4 ; 2x the load at the same length, 100 uA
 xdrvm outm x1m vss vss sg13_lv_nmos w=32u l=1u ng=4
-xsrcp outp cmi vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; matches the diode density when cmi = vbp
+xsrcp outp cmi vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; carries the drivers' current when cmi = cmr
 xsrcm outm cmi vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
 
 * miller compensation
@@ -38,15 +38,22 @@ xccm zm outm cap_cmim w=30u l=30u
 xsensep outp cmo cap_cmim w=10u l=10u ; 150 fF, comparable to the cmi gate load
 xsensem outm cmo cap_cmim w=10u l=10u
 
+* common-mode reference
+* A replica of one side of stage 2 gives the source gate voltage at which the sources carry
+* what the drivers sink with their gates at the stage-1 common mode. Referred to vbp, the
+* drivers' channel-length modulation at 85 C and 1.32 V left the outputs 28 mV low.
+xrepn cmr cm1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ; one driver finger, a quarter of one side, 25 uA
+xrepp cmr cmr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one source finger, same ratio
+
 * common-mode refresh
 xrefp ap bp cap_cmim w=7u l=7u ; 74 fF, half the sense cap
 xrefm am bm cap_cmim w=7u l=7u
 xs1ap ap vcm ph1 ph1b vdd vss sumtrim_tg
-xs1bp bp vbp ph1 ph1b vdd vss sumtrim_tg
+xs1bp bp cmr ph1 ph1b vdd vss sumtrim_tg
 xs2ap ap outp ph2 ph2b vdd vss sumtrim_tg
 xs2bp bp cmo ph2 ph2b vdd vss sumtrim_tg
 xs1am am vcm ph1 ph1b vdd vss sumtrim_tg
-xs1bm bm vbp ph1 ph1b vdd vss sumtrim_tg
+xs1bm bm cmr ph1 ph1b vdd vss sumtrim_tg
 xs2am am outm ph2 ph2b vdd vss sumtrim_tg
 xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 

@@ -24,7 +24,7 @@ xcrossm x1m x1p vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 * stage 2
 xdrvp outp x1p vss vss sg13_lv_nmos w=16u l=1u ng=2 ; 2x the load at the same length, 50 uA
 xdrvm outm x1m vss vss sg13_lv_nmos w=16u l=1u ng=2
-xsrcp outp cmi vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; matches the diode density when cmi = vbp
+xsrcp outp cmi vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2 ; carries the drivers' current when cmi = cmr
 xsrcm outm cmi vdd vdd sg13_lv_pmos w=20u l=0.5u ng=2
 
 * miller compensation
@@ -37,15 +37,22 @@ xccm zm outm cap_cmim w=21u l=21u
 xsensep outp cmo cap_cmim w=7u l=7u ; 74 fF, half of sumtrim_ota1
 xsensem outm cmo cap_cmim w=7u l=7u
 
+* common-mode reference
+* A replica of one side of stage 2 gives the source gate voltage at which the sources carry
+* what the drivers sink with their gates at the stage-1 common mode. Referred to vbp, the
+* drivers' channel-length modulation at 85 C and 1.32 V left the outputs 28 mV low.
+xrepn cmr cm1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ; one driver finger, half of one side, 25 uA
+xrepp cmr cmr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one source finger, same ratio
+
 * common-mode refresh
 xrefp ap bp cap_cmim w=5u l=5u ; 38 fF, half the sense cap
 xrefm am bm cap_cmim w=5u l=5u
 xs1ap ap vcm ph1 ph1b vdd vss sumtrim_tg
-xs1bp bp vbp ph1 ph1b vdd vss sumtrim_tg
+xs1bp bp cmr ph1 ph1b vdd vss sumtrim_tg
 xs2ap ap outp ph2 ph2b vdd vss sumtrim_tg
 xs2bp bp cmo ph2 ph2b vdd vss sumtrim_tg
 xs1am am vcm ph1 ph1b vdd vss sumtrim_tg
-xs1bm bm vbp ph1 ph1b vdd vss sumtrim_tg
+xs1bm bm cmr ph1 ph1b vdd vss sumtrim_tg
 xs2am am outm ph2 ph2b vdd vss sumtrim_tg
 xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 

@@ -63,33 +63,42 @@ static gates is evaluated at every iteration like any other device. The VCM
 ties of unselected trim bits were dropped (24 devices), the modulator benches
 try trapezoidal integration first with a 125 ns output step, and the trim bench
 runs its code-32 window, the selection and the window at the selected code in
-one transient. The cost is still 1.9 s a cycle at the slow corner, so the
-spectrum, transfer and trim rows do not fit in CI (pending).
-
-Solver stops at the comparator strobe
--------------------------------------
-ngspice stops many modulator runs with 'timestep too small', always at the
-start of the rising edge of the strobe, at any step down to 1e-19 s, with
-either integration method, and whatever decoupling the reference pins have.
-The node it names, vcm, is a red herring: after vcm was split into separate
-nets for each block, it named the net that was left. Runs with the strobe held
-low, or with the set-reset latch replaced by plain inverters, did not stop,
-but both change the state of the loop (it saturates, or the DAC never
-switches), so they do not prove that the comparator is the cause. A NAND latch
-in place of the NOR latch, larger wire loads inside the comparator, ng = 1
-gates, cshunt, gmin, xmu and larger or smaller decoupling all still stopped.
-The cause is not found. The modulator benches repeat a stopped run from the
-start with two other integration settings and report a failure when all
-three stop, and the long benches still stop in most attempts (pending).
+one transient. The cost was then 1.9 s a cycle at the slow corner with
+trapezoidal integration, which rings and stops (next entry).
 
 Reset fights the first OTA
 --------------------------
-The reset gates hold the outputs of the first integrator at VCM while the OTA,
-whose inputs are held at VCMI with its own offset, drives its outputs hard in
-open loop. At the slow corner the 10u/20u output gates lose, and v1 is left at
-0.58 V differential when reset ends, so the settling bench's step starts deep
-in the gain curve and misses 0.1 % (pending). The same slow recovery of the
-CMFB after reset misses the start-up row at the fast corner.
+The reset gates held the outputs of the first integrator at VCM while the
+OTA, whose inputs sat at VCMI with its own offset, drove its outputs hard in
+open loop. At the slow corner v1 was left at 0.58 V differential when reset
+ended, and the settling bench missed 0.1 % (0.177 %). A 1u/2u gate across the
+first-stage outputs of each OTA now removes the differential drive during RST,
+and the outputs of each integrator are shorted to each other instead of tied
+to VCM. The settling bench then read 0.0008 %, 0.0064 % and 0.0035 % at tt,
+slow and fast (``signoff sim signoff/sumtrim.toml settle``, 2026-12-23).
+
+Output common mode at the fast corner
+-------------------------------------
+The start-up row read 37.3 mV at the fast corner. With the outputs shorted to
+each other and the CMFB node no longer reset, so that the CMFB runs through
+RST, it read 28.1 mV (12.1 mV at tt, 5.0 mV at slow). An 8 µs start-up run at
+the fast corner showed that the error does not decay: it is the steady state
+of the switched-capacitor CMFB. Its reference capacitors were charged to the
+bias diode's gate voltage, and the output common mode sits where the sources,
+with their gates at that voltage plus the sensed error, carry what the drivers
+sink. At 85 °C and 1.32 V the drivers see 0.66 V of drain voltage against about
+0.35 V on the first-stage loads they mirror, so they sink more than twice the
+load current, and the outputs had to fall to pull the sources up to it. The
+error was one for one, with no loop gain to divide it.
+
+Each OTA now has a replica of one side of its second stage: one driver finger
+with its gate at the stage-1 common-mode tap, into one diode-connected source
+finger. Its gate voltage is the one at which the sources carry what the
+drivers sink, and the reference capacitors are charged to it instead of the
+bias diode's. It costs two devices and 25 µA an OTA. The start-up row then read
+7.4 mV at tt, 11.2 mV at slow and 16.0 mV at fast, the worst now on the second
+integrator's summing nodes (``signoff sim signoff/sumtrim.toml startup`` at
+each corner, 2026-12-23, gear with the default charge tolerance).
 
 Reference pins without decoupling
 ---------------------------------
@@ -97,3 +106,134 @@ With the 40u/80u input gates, ngspice first stopped at node vcm, which was fed
 through 50 Ω alone. The benches now put 200 pF of decoupling at each
 reference pin, as a board would. This did not cure the stops above, but it is
 the realistic source and it is kept.
+
+Delay stages kicked beyond the rails
+------------------------------------
+The phase generator set its gap and bottom-plate delays with L = 3.5 µm and
+4 µm gates switched rail to rail, and their outputs and stacked nodes swung
+from -0.8 V to +2 V and up to +5.4 V. In silicon these are forward-biased
+junctions and over-stressed oxide, and in ngspice they coincided with the
+solver stops. Every delay is now an rppd resistor into a 100 fF cap_cmim
+followed by short-channel inverters (4 ns for the gap, 2.5 ns for the
+bottom-plate phases). The start gates are transmission gates with a
+pull-down, the DAC steering passes the held decision through a gate during
+ph2d, and the set-reset latch after the StrongARM is a ratioed pair of
+keepers with set and reset pull-downs, so neither block has a stacked node.
+The rails bench clocks both blocks with their loads and reads the worst
+excursion of any of their nodes beyond the rails: 103 mV at tt, 93 mV at
+slow and 103 mV at fast, on the StrongARM output o2 (``signoff sim
+signoff/sumtrim.toml rails``, 2026-12-23).
+
+Solver stops at the comparator strobe
+-------------------------------------
+ngspice stops modulator runs with 'timestep too small'. The stops were
+counted at tt in eight 250-cycle runs, or four 500-cycle runs where the table
+says so, at DC inputs from -0.4 to +0.5 of full scale, with gear integration
+and no maximum step, one core each. The circuit of the last four rows is the
+one before the replica CMFB reference (see "Output common mode at the fast
+corner"). A stopped run
+ends, so the count is over the cycles that were reached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit and setting
+     - Runs stopped
+     - Cycles reached
+     - Cost a cycle
+   * - landed circuit, gear
+     - 6 of 8
+     - 1251
+     - 2.8 s
+   * - repaired phases and latch, strobe with ph1d, outputs reset to VCM, gear
+     - 5 of 8
+     - 1225
+     - 3.3 s
+   * - the same, gear and 1 ns maximum step
+     - 6 of 8
+     - 977
+     - 3.9 s
+   * - repaired phases and latch, strobe 1.2 ns after ph1, present reset, gear
+     - 3 of 8
+     - 1448
+     - 3.5 s
+   * - the same, reltol 2e-3 and trtol 20
+     - 8 of 8
+     - 561
+     - 1.0 s
+
+   * - the same, gear and chgtol 1e-15 (four 500-cycle runs)
+     - 0 of 4
+     - 2000
+     - 2.7 s
+   * - the same, gear and chgtol 1e-16 (four 500-cycle runs)
+     - 0 of 4
+     - 2000
+     - 3.3 s
+
+The cost column is the CPU time a cycle with eight or nine runs sharing the
+machine. Every stop fell at the start of a strobe edge, and it moved with the
+strobe when the strobe was moved. In a run that stops, the step fails at
+every size down to 1e-19 s, and no node is more than 0.2 V outside the rails.
+Breakpoints every 0.5 ns from 6 to 18 ns after each clock edge, or a 0.25 ns
+maximum step, gave no stop in four 250-cycle runs each, at about 5 s a cycle.
+
+The cause was found on a cheaper deck: the phase generator and the comparator
+alone, with the comparator's inputs driven from a seeded sequence of held
+differential levels (one in twenty below 100 µV) through 2 kΩ and 0.5 pF.
+It stopped all six 400-cycle runs within 90 cycles, each at the strobe edge,
+while the phase generator alone with a 10 fF strobe load ran four 300-cycle
+runs clean. The nine-transistor StrongARM core alone, with its latch replaced
+by capacitors, stopped within 100 to 450 cycles when an ideal strobe rose in
+1 ns, and ran 1200 cycles clean when it rose in 100 or 300 ps. A four-stage
+strobe buffer with a 90 ps edge, ideal resistors in place of rppd, a 1 ns
+maximum step, the default abstol, no rshunt, and a breakpoint 1 ns before
+each strobe edge each still stopped. What removed the stops was ngspice's
+charge tolerance chgtol. Its default of 1e-14 C exceeds the whole charge of
+the comparator's small gates (about 1 fC), so the truncation error of those
+charges does not limit the step; the likely reading, not proven here, is that
+the step then runs into the start of the decision from a point that Newton
+cannot leave at any step size. With chgtol
+at 1e-16 C the core ran 2000 cycles clean under a 1 ns strobe ramp, the
+phase generator with the comparator ran eight 400-cycle runs clean, and the
+whole modulator ran the 2000 cycles in the table without a stop. A reltol of
+1e-4 also ran clean, at about four times the cost.
+
+Every clocked bench then ran with one setting: gear, chgtol 1e-16, itl4 100,
+abstol 1e-10 and rshunt 1e12, with no maximum step (abstol was dropped later,
+see the next entry). It raises the cost of a
+modulator cycle from 1.8 s to 3.1 s at tt (40-cycle runs, four sharing the
+machine: 223 to 565 accepted time points and 1500 to 2540 Newton iterations a
+cycle). chgtol 1e-15 was clean over the same 2000 cycles at 2.7 s, but has the
+fewer clean cycles behind it (two 400-cycle runs of the cheaper deck), so the
+benches use 1e-16.
+
+Solver stops at the slow corner
+-------------------------------
+With gear and chgtol 1e-16 but abstol 1e-10, every modulator run at the slow
+corner still stopped: the three runs of the transfer bench at cycles 65, 67
+and 110, and the power bench at cycle 68. The circuit before the replica CMFB
+reference stopped the power bench too (cycle 29), as did the default chgtol
+(cycle 34). These stops fall about 3 ns after a clock edge, where the slow
+node of the gap delay turns the phase drivers over, not at the strobe. On the
+power deck at slow, one run each: itl4 at its default of 10 stopped at the
+same cycle, while a 0.25 ns maximum step or abstol at its default of 1e-12 A
+ran the 112 cycles clean. The abstol of 1e-10 had been taken from the first
+landed decks and is now dropped, so every clocked bench runs gear, chgtol
+1e-16, itl4 100 and rshunt 1e12 with no maximum step. With it the power bench
+ran clean at slow and the transfer bench's first 248-cycle run at slow
+finished (``signoff sim`` of each at slow, 2026-12-23).
+
+Cost of the long rows
+---------------------
+With the setting of the clocked benches the modulator costs 3.4 s of CPU a
+cycle at tt and 3.7 s at slow (40-cycle runs at 0.1 of full scale with four
+to six simulations sharing the machine: about 580 accepted and 230 to 260
+rejected time points and 2700 to 2900 Newton iterations a cycle). The matrix
+load, which is the evaluation of the 268 PSP transistors, takes about 90 % of
+that time, and the time points cluster in the 15 ns after each clock edge,
+where the phase generator's edges follow one another (a phase generator
+alone takes about 220 accepted time points a cycle). At this cost the
+2096-cycle spectrum needs about two hours on one core and the trim row about
+23 CPU-hours, so neither is in the configuration that CI runs (pending). The
+transfer row, 744 cycles a corner, is.

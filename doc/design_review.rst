@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of sumtrim was reviewed before design work by reviewers who had no
-part in it and who were given only the requirements and the plan. A second
-reading of the plan against the specification added case S1. Each row gives
-the failing case, its severity, the fix carried by the design, and the test or
-run that covers it. Where the covering part is not built yet, the row names
-the pending item that will bring it.
+Cases R1 to R9 are the findings of the design review of the plan (sumtrim
+design review, serious and minor findings), and case S1 came from reading the
+plan against the specification. Cases L1 to L5 are the findings of the review
+of the first landed circuit (sumtrim design review, review of the first landed
+circuit). Each row gives the failing case, its severity, the fix carried by
+the design, and the test or run that covers it. Where the covering part is
+not built yet, or a run still misses, the row names the pending item.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +99,50 @@ the pending item that will bring it.
        only capacitor magnitudes from the netlist, so a reversed array ends
        far from zero in its transistor run.
      - Row offset_trimmed, 20 seeds at every corner.
+   * - L1
+     - Delay stages of L = 3.5 and 4 µm gates switched rail to rail left
+       nodes of the phase generator from -0.8 V to +5.4 V, and ngspice
+       stopped the modulator about once in 460 cycles at tt; trapezoidal
+       integration rang.
+     - serious
+     - Delays from rppd into cap_cmim followed by short-channel inverters,
+       transmission-gate start gates with pull-downs, a ratioed set-reset
+       latch; every clocked bench on one setting, gear with chgtol 1e-16, no
+       retry, so a stop fails its row.
+     - Row rail_excursion of the project at every corner. Stop counts of the
+       whole modulator at tt in the design notes (no stop in 2000 cycles
+       with the present setting). The transfer, power, start-up and settling
+       rows at every corner run as plain decks in CI.
+   * - L2
+     - The spectrum, transfer and trim benches were outside CI, so
+       function_typical, function_corners and offset_trimmed were never
+       judged.
+     - serious
+     - The separate long configuration is gone. The transfer bench is in
+       ``signoff/sumtrim.toml``. The spectrum and trim benches are written
+       but not in it, because at 3.4 s of CPU a cycle they need about two
+       hours on one core and about 23 CPU-hours.
+     - Row function_corners in CI. Pending rows
+       ``sumtrim:spec:function_typical``, ``sumtrim:spec:offset_trimmed`` and
+       ``ci_time`` until the cost comes down.
+   * - L3
+     - During RST the first OTA drove its reset outputs hard in open loop;
+       settling missed at slow (0.177 %) and start-up at fast (37.3 mV).
+     - serious
+     - A 1u/2u gate across the first-stage outputs of each OTA during RST,
+       the integrator outputs shorted to each other, the CMFB running through
+       RST, and a replica of the second stage as the CMFB reference.
+     - Rows settling and startup at every corner.
+   * - L4
+     - Unselected trim plates float, and the bridged bit's middle node has
+       no DC path (it reached -0.31 V at tt in a modulator run).
+     - minor
+     - Not built yet: ties of unselected plates to VCM and a path for the
+       middle node during RST, or a fast-hot run over 500 µs.
+     - Pending row ``trim_ties``.
+   * - L5
+     - The stability decks of the two OTAs were 200-line copies.
+     - minor
+     - One loop deck, ``benches/stb_loop.inc``, included by two short decks
+       that set the loads and instantiate the OTA.
+     - Rows ota1_pm, ota1_cmfb_pm, ota2_pm and ota2_cmfb_pm.
