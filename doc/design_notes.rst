@@ -224,6 +224,18 @@ landed decks and is now dropped, so every clocked bench runs gear, chgtol
 ran clean at slow and the transfer bench's first 248-cycle run at slow
 finished (``signoff sim`` of each at slow, 2026-12-23).
 
+A run that stopped after the fix
+--------------------------------
+The spectrum deck at tt, run once outside CI with gear, chgtol 1e-16 and
+abstol 1e-10 on the circuit before the replica CMFB reference, stopped at
+cycle 1911 of 2096 ('timestep too small', node vcm named), 0.25 ns before a
+clock edge, after 107 minutes of CPU. With that setting the whole modulator
+had then run about 4,700 cycles at tt with this one stop (the 2000 cycles of
+the table, the transfer bench's 744 at tt and this run). The stop rate is
+therefore about a tenth of what it was, not zero, and a stop still fails a
+row. Whether the default abstol, taken up afterwards for the slow corner,
+also removes this stop is not known: no long run at tt has been made with it.
+
 Cost of the long rows
 ---------------------
 With the setting of the clocked benches the modulator costs 3.4 s of CPU a

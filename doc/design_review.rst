@@ -110,8 +110,8 @@ not built yet, or a run still misses, the row names the pending item.
        latch; every clocked bench on one setting, gear with chgtol 1e-16, no
        retry, so a stop fails its row.
      - Row rail_excursion of the project at every corner. Stop counts of the
-       whole modulator at tt in the design notes (no stop in 2000 cycles
-       with the present setting). The transfer, power, start-up and settling
+       whole modulator at tt in the design notes (no stop in 2000 cycles,
+       one in about 4,700 cycles with chgtol 1e-16 and abstol 1e-10). The transfer, power, start-up and settling
        rows at every corner run as plain decks in CI.
    * - L2
      - The spectrum, transfer and trim benches were outside CI, so

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C). With that setting the solver stops that had ended most long runs are gone in every run made so far (see `doc/design_notes.rst`). At about 3.4 s of CPU a cycle the 2096-cycle spectrum and the trim row do not fit in CI, so they stand in `signoff/pending`; a spectrum at tt run once outside CI is reported below. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C). With it the solver stops that had ended most long runs became rare, but not gone: a 2096-cycle spectrum at tt, run once outside CI with that setting and abstol 1e-10, stopped at cycle 1911 (see `doc/design_notes.rst`), so no transistor SNDR over the specified window exists yet. At about 3.4 s of CPU a cycle the spectrum and the trim row do not fit in CI either, so they stand in `signoff/pending`. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
