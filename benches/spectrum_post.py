@@ -67,7 +67,7 @@ def main(argv=None):
 
     try:
         vdd = supply_voltage()
-        bits = select(read_bits(path, vdd), args.skip, args.count).astype(float)
+        bits = select(read_bits(path, vdd, skip=args.skip), 0, args.count).astype(float)
         result = sndr(bits, args.osr, args.bin)
     except (BitstreamError, SpectrumError) as error:
         print(f"spectrum_post: error: {error}", file=sys.stderr)

@@ -22,7 +22,7 @@ def main():
         for name, level in INPUTS.items():
             path = folder / f"bit_{name}.txt"
             print(f"transfer_post: reading {path}", file=sys.stderr)
-            mean = sinc2_mean(select(read_bits(path, vdd), LEAD_IN, WINDOW), WINDOW)
+            mean = sinc2_mean(select(read_bits(path, vdd, skip=LEAD_IN), 0, WINDOW), WINDOW)
             print(f"mean_{name} = {mean:.5f}")
             worst = max(worst, 100 * abs(mean - level))
     except (KeyError, ValueError) as error:

@@ -127,8 +127,8 @@ def main():
         raise SystemExit(f"trim: ngspice failed ({trouble[0] if trouble else result.returncode}), see {folder}/trim.log")
 
     # check the deck's choice against the same rule here
-    bits = read_bits(folder / "bits.txt", vdd)
-    mean_at_32 = sinc2_mean(select(bits, LEAD_IN, FIRST_WINDOW), FIRST_WINDOW)
+    bits = read_bits(folder / "bits.txt", vdd, skip=LEAD_IN)
+    mean_at_32 = sinc2_mean(select(bits, 0, FIRST_WINDOW), FIRST_WINDOW)
     chosen = select_bits(mean_at_32, weights)
     applied = [int(round(float(re.search(rf"(?m)^b{bit}\s*=\s*(\S+)", log)[1]))) for bit in range(6)]
     if chosen != applied:
@@ -136,7 +136,7 @@ def main():
     code = sum(bit << index for index, bit in enumerate(chosen))
 
     # measure at the selected code
-    final = select(bits, LEAD_IN + FIRST_WINDOW + SETTLE, FINAL_WINDOW)
+    final = select(bits, FIRST_WINDOW + SETTLE, FINAL_WINDOW)
     mean = sinc2_mean(final, FINAL_WINDOW)
     print(f"code = {code}")
     print(f"untrimmed_mv = {offset_mv(mean_at_32):.4f}")

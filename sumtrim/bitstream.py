@@ -91,18 +91,24 @@ def _value_column(names, table, vector):
     return value_columns[vector]
 
 
-def read_bits(path, vdd, vector=0):
-    """Return one bit per row as +1 (above vdd/2) or -1 (below).
+def read_bits(path, vdd, vector=0, skip=0):
+    """Return one bit per row as +1 (above vdd/2) or -1 (below), after the first skip rows.
 
     vector selects the value column: an index among the file's vectors
-    (0 is the first after the time scale), or a header name. Every value must
+    (0 is the first after the time scale), or a header name. The first skip
+    rows are the lead-in, where the output may still be settling from the
+    initial operating point, and are dropped unjudged. Every later value must
     lie within 20 % of vdd from a rail.
     """
     if not vdd > 0:
         raise BitstreamError(f"vdd must be positive, got {vdd!r}")
+    if skip < 0:
+        raise BitstreamError(f"skip must be >= 0, got {skip}")
     names, table = read_wrdata(path)
     column = _value_column(names, table, vector)
-    values = table[:, column]
+    if table.shape[0] <= skip:
+        raise BitstreamError(f"{path}: {table.shape[0]} rows, none left after skipping {skip}")
+    values = table[skip:, column]
 
     # reject values between the rails
     margin = RAIL_MARGIN * vdd
@@ -111,7 +117,7 @@ def read_bits(path, vdd, vector=0):
     if bad.size:
         row = bad[0]
         raise BitstreamError(
-            f"{path}: row {row + 1} value {values[row]:.6g} V is more than "
+            f"{path}: row {row + skip + 1} value {values[row]:.6g} V is more than "
             f"{margin:.3g} V from both rails (vdd {vdd:g} V); {bad.size} such rows")
 
     return np.where(values > vdd / 2, 1, -1).astype(np.int8)

@@ -50,6 +50,23 @@ def test_threshold_follows_vdd(tmp_path):
         read_bits(path, 1.8)
 
 
+def test_lead_in_is_dropped_unjudged(tmp_path):
+    # a latch output still at 0.81 V in the first row, as at the slow corner at t = 0
+    path = write(tmp_path, "0 0.813\n1e-7 1.08\n2e-7 0.0\n3e-7 0.01\n")
+    assert read_bits(path, 1.08, skip=1).tolist() == [1, -1, -1]
+    assert read_bits(path, 1.08, skip=2).tolist() == [-1, -1]
+    with pytest.raises(BitstreamError, match="row 1 value"):
+        read_bits(path, 1.08)
+    with pytest.raises(BitstreamError, match="none left"):
+        read_bits(path, 1.08, skip=4)
+
+
+def test_mid_rail_after_the_lead_in_fails(tmp_path):
+    path = write(tmp_path, "0 0.813\n1e-7 1.08\n2e-7 0.6\n")
+    with pytest.raises(BitstreamError, match="row 3 value"):
+        read_bits(path, 1.08, skip=1)
+
+
 # bad files
 
 @pytest.mark.parametrize("text, message", [
