@@ -96,9 +96,13 @@ with its gate at the stage-1 common-mode tap, into one diode-connected source
 finger. Its gate voltage is the one at which the sources carry what the
 drivers sink, and the reference capacitors are charged to it instead of the
 bias diode's. It costs two devices and 25 µA an OTA. The start-up row then read
-7.4 mV at tt, 11.2 mV at slow and 16.0 mV at fast, the worst now on the second
-integrator's summing nodes (``signoff sim signoff/sumtrim.toml startup`` at
-each corner, 2026-12-23, gear with the default charge tolerance).
+7.4 mV at tt, 11.2 mV at slow and 16.0 mV at fast with abstol 1e-10
+(``signoff sim signoff/sumtrim.toml startup`` at each corner, 2026-12-23), but
+10.3 mV, 11.2 mV and 21.9 mV with the default abstol that the clocked benches
+now use (the CI run of commit 19a4707), the worst on the second integrator's
+summing nodes. A figure that moves by 6 mV with the current tolerance is not
+settled by the circuit alone; the row stays pending at fast after three
+attempts.
 
 Reference pins without decoupling
 ---------------------------------

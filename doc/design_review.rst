@@ -132,7 +132,8 @@ not built yet, or a run still misses, the row names the pending item.
      - A 1u/2u gate across the first-stage outputs of each OTA during RST,
        the integrator outputs shorted to each other, the CMFB running through
        RST, and a replica of the second stage as the CMFB reference.
-     - Rows settling and startup at every corner.
+     - Row settling at every corner (met). Row startup, met at tt and slow,
+       missed at fast (21.9 mV, pending row ``sumtrim:spec:startup``).
    * - L4
      - Unselected trim plates float, and the bridged bit's middle node has
        no DC path (it reached -0.31 V at tt in a modulator run).
