@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C). With it the solver stops that had ended most long runs became rare, but not gone: a 2096-cycle spectrum at tt, run once outside CI with that setting and abstol 1e-10, stopped at cycle 1911 (see `doc/design_notes.rst`), so no transistor SNDR over the specified window exists yet. At about 3.4 s of CPU a cycle the spectrum and the trim row do not fit in CI either, so they stand in `signoff/pending`. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C). With it the solver stops that had ended most long runs became rare, but not gone: a 2096-cycle spectrum at tt, run once outside CI with that setting and abstol 1e-10, stopped at cycle 1911 (see `doc/design_notes.rst`), so no transistor SNDR over the specified window exists yet. At about 3.4 s of CPU a cycle the spectrum and the trim row do not fit in CI either, so they stand in `signoff/pending`. The start-up row misses at the fast corner (21.9 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -51,28 +51,27 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads. None is from the model or from a layout. The figures are from `signoff run signoff/sumtrim.toml` on this machine on 2026-12-23 (SIGNOFF OPEN, 175 s of wall time on 8 cores), recorded with every corner in `doc/results.rst`.
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. Unless the row says otherwise, the figures come from the bench runs of the CI run of commit 19a4707 on a clean clone (2026-12-23), whose circuits and decks are those of the commit after it; that run was stopped during its transfer bench to put the start-up row back on the pending list. The transfer figures come from `signoff sim signoff/sumtrim.toml transfer` at each corner on the same day: slow with the present setting, tt and fast with abstol 1e-10. `doc/results.rst` is generated from a full signoff run by `doc/results_table.py`.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| ota1 phase margin, differential | ≥ 60° | 78.6° | 68.2° (fast) | met |
-| ota1 phase margin, CMFB | ≥ 60° | 84.4° | 75.2° (slow) | met |
-| ota2 phase margin, differential | ≥ 60° | 86.0° | 79.1° (fast) | met |
-| ota2 phase margin, CMFB | ≥ 60° | 78.8° | 72.2° (slow) | met |
-| first OTA offset, worst of 20 seeds | ≤ 15 mV | 2.80 mV | | met |
-| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0044 % | 0.177 % (slow) | missed at slow, pending |
-| power | ≤ 1.2 mW | 0.583 mW | | met |
-| start-up common-mode error | ≤ 20 mV | 12.6 mV | 37.3 mV (fast) | missed at fast, pending |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | no figure | | pending, outside CI |
-| transfer error at three DC inputs | ≤ 1 % FS | no figure | | pending, outside CI |
-| offset after trim, 20 seeds | ≤ 3 mV | no figure | | pending, outside CI |
-| SNDR, model | ≥ 70 dB | no figure | | pending, model not built |
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0013 % | 0.0078 % | 0.0033 % | met |
+| ota1 phase margin, differential | ≥ 60° | 78.6° | 89.8° | 68.2° | met |
+| ota1 phase margin, CMFB | ≥ 60° | 80.3° | 70.9° | 83.2° | met |
+| ota2 phase margin, differential | ≥ 60° | 85.9° | 94.4° | 79.1° | met |
+| ota2 phase margin, CMFB | ≥ 60° | 73.8° | 66.4° | 77.6° | met |
+| power | ≤ 1.2 mW | 0.650 mW | | | met |
+| start-up common-mode error | ≤ 20 mV | 10.3 mV | 11.2 mV | 21.9 mV | missed at fast, pending |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.06 % | met in these runs; judged in CI |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | no figure | | | pending: not in CI, the one run stopped at cycle 1911 |
+| offset after trim, 20 seeds | ≤ 3 mV | no figure | | | pending, not in CI |
+| SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
 
-The first OTA's gain curve fitted at tt over ±0.4 V of differential output gives A0 = 812 (58.2 dB), q2 = 0.376 V⁻² and q4 = 0.143 V⁻⁴ (run `signoff sim signoff/sumtrim.toml ota1_gain --corner tt`, 2026-12-23).
+The project's own rows in the same run: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, at tt / slow / fast. The offset of the first OTA over 20 seeds, the rail excursion and the gain curve are in `doc/results.rst` once a full run has made it.
 
 ## CPU cost and CI time
 
-The assembled modulator costs 3.7 s of CPU a cycle at the slow corner and 3.4 s at tt (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-23, with four to six simulations sharing the 8 cores). A cycle takes about 580 accepted and 230 to 260 rejected time points and 2700 to 2900 Newton iterations, and nine tenths of the time is the evaluation of the 268 PSP transistors. The charge tolerance that ended the solver stops took the cost at tt from 1.8 s to 3.4 s a cycle. The 2096-cycle spectrum needs about two hours on one core and the trim row (60 runs of 392 cycles) about 23 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`; the cost has to come down three- to fourfold first. The signoff run that CI makes took CI_WALL of wall time on 8 cores (CI_RUN). That is CI_AIM the 30-minute aim, and the whole set of rows, with the spectrum and trim benches, would need about three hours on 8 cores, six times the aim.
+The assembled modulator costs 3.7 s of CPU a cycle at the slow corner and 3.4 s at tt (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-23, with four to six simulations sharing the 8 cores). A cycle takes about 580 accepted and 230 to 260 rejected time points and 2700 to 2900 Newton iterations, and nine tenths of the time is the evaluation of the 268 PSP transistors. The charge tolerance that ended the solver stops took the cost at tt from 1.8 s to 3.4 s a cycle. The 2096-cycle spectrum needs about two hours on one core and the trim row (60 runs of 392 cycles) about 23 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`; the cost has to come down three- to fourfold first. The signoff run that CI makes took CI_WALL of wall time on 8 cores (CI_RUN), CI_AIM the 30-minute aim, and the whole set of rows, with the spectrum and trim benches, would need about three hours on 8 cores, six times the aim.
 
 ## Use
 
