@@ -238,7 +238,11 @@ had then run about 4,700 cycles at tt with this one stop (the 2000 cycles of
 the table, the transfer bench's 744 at tt and this run). The stop rate is
 therefore about a tenth of what it was, not zero, and a stop still fails a
 row. Whether the default abstol, taken up afterwards for the slow corner,
-also removes this stop is not known: no long run at tt has been made with it.
+also removes this stop is not known. With the final setting (default abstol)
+and the present circuit, four runs of 400 cycles at tt, at DC inputs of
+-0.35, -0.05, +0.25 and +0.5 of full scale, did not stop (1600 cycles, 3.5 s
+of CPU a cycle with eight simulations sharing the machine, 2026-12-23), and
+neither did the transfer bench's 744 cycles at slow.
 
 Cost of the long rows
 ---------------------
