@@ -71,7 +71,7 @@ The project's own rows in the same run: phase gap 3.52 / 5.17 / 2.74 ns and bott
 
 ## CPU cost and CI time
 
-The assembled modulator costs 3.7 s of CPU a cycle at the slow corner and 3.4 s at tt (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-23, with four to six simulations sharing the 8 cores). A cycle takes about 580 accepted and 230 to 260 rejected time points and 2700 to 2900 Newton iterations, and nine tenths of the time is the evaluation of the 268 PSP transistors. The charge tolerance that ended the solver stops took the cost at tt from 1.8 s to 3.4 s a cycle. The 2096-cycle spectrum needs about two hours on one core and the trim row (60 runs of 392 cycles) about 23 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`; the cost has to come down three- to fourfold first. The signoff run that CI makes took CI_WALL of wall time on 8 cores (CI_RUN), CI_AIM the 30-minute aim, and the whole set of rows, with the spectrum and trim benches, would need about three hours on 8 cores, six times the aim.
+The assembled modulator costs 3.7 s of CPU a cycle at the slow corner and 3.4 s at tt (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-23, with four to six simulations sharing the 8 cores). A cycle takes about 580 accepted and 230 to 260 rejected time points and 2700 to 2900 Newton iterations, and nine tenths of the time is the evaluation of the 268 PSP transistors. The charge tolerance that ended the solver stops took the cost at tt from 1.8 s to 3.4 s a cycle. The 2096-cycle spectrum needs about two hours on one core and the trim row (60 runs of 392 cycles) about 23 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`; the cost has to come down three- to fourfold first. The signoff run that CI made on a clean clone of commit d87b59a (2026-12-23) spent 2943 s, 49 minutes, on its spec group on 8 cores and ended SIGNOFF FAIL on two misses now listed as pending (an offset seed with no value, a stop of the transfer bench at fast). That is 19 minutes over the 30-minute aim, and the whole set of rows, with the spectrum and trim benches, would need about three hours on 8 cores, six times the aim.
 
 ## Use
 
