@@ -23,7 +23,9 @@ cwp outp 0 1p
 cwm outm 0 1p
 
 * Null the differential output with a bench-level DC loop; the input it needs is -Vos.
-bvid vid 0 v = -1000*(v(outp) - v(outm))
+* The loop's gain is 1000 at the null and its drive is bounded to +-50 mV, so the
+* operating point cannot land on a solution with the inputs tens of volts away (seed 7).
+bvid vid 0 v = -0.05*tanh(20000*(v(outp) - v(outm)))
 binp inp 0 v = {vcmi} + 0.5*v(vid)
 binm inm 0 v = {vcmi} - 0.5*v(vid)
 
