@@ -50,7 +50,7 @@ xint1 inp inn v1p v1n v2p v2n topp topn vcm vcmi vrefp vrefn ibias
 + cal calb rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd 0 sumtrim_int1
 xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias
 + rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd 0 sumtrim_int2
-xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db vdd 0 sumtrim_trim
+xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db rst rstb vdd 0 sumtrim_trim
 xcomp v2p v2n stb q qb vdd 0 sumtrim_comp
 
 * the one setting of every clocked bench: gear, with a charge tolerance small enough

@@ -20,7 +20,7 @@ xint1 inp inn v1p v1n v2p v2n topp topn vcm vcmi vrefp vrefn ibias
 + cal calb rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd vss sumtrim_int1
 xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias
 + rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd vss sumtrim_int2
-xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db vdd vss sumtrim_trim
+xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db rst rstb vdd vss sumtrim_trim
 xcomp v2p v2n stb bit bitb vdd vss sumtrim_comp
 
 * estimated wiring of the clock tree
