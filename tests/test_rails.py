@@ -1,13 +1,11 @@
 """Rail excursion of the nodes of a block."""
 
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sumtrim.rails import RawError, read_ascii_raw, worst_excursion
 
-CASES = Path(__file__).resolve().parent / "cases"
 NAMES = ["time", "v(clk)", "v(xph.m1)", "v(xph.m1s)", "v(xcmp.qs)", "v(xph.xr1.dt)", "v(vdd)", "v(n.xph.xa.nsg13#gp)"]
 
 
@@ -22,8 +20,36 @@ def table(**columns):
 
 # reading ngspice's ASCII raw file
 
-def test_read_raw_case():
-    names, data = read_ascii_raw(CASES / "rails_three_points.raw")
+# an ASCII raw file of three points, as ngspice writes it, made here rather than
+# committed as a waveform file
+THREE_POINTS = """\
+Title: rail excursion test case
+Date: written by hand
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(stb)\tvoltage
+\t2\tv(xcmp.qs)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t1.200000000000000e+00
+ 1\t1.000000000000000e-09
+\t-5.000000000000000e-02
+\t1.300000000000000e+00
+ 2\t2.000000000000000e-09
+\t1.200000000000000e+00
+\t1.450000000000000e+00
+"""
+
+
+def test_read_raw_case(tmp_path):
+    path = tmp_path / "three_points.raw"
+    path.write_text(THREE_POINTS)
+    names, data = read_ascii_raw(path)
     print(names, data)
     assert names == ["time", "v(stb)", "v(xcmp.qs)"]
     assert data.shape == (3, 3)
