@@ -257,3 +257,80 @@ alone takes about 220 accepted time points a cycle). At this cost the
 2096-cycle spectrum needs about two hours on one core and the trim row about
 23 CPU-hours, so neither is in the configuration that CI runs (pending). The
 transfer row, 744 cycles a corner, is.
+
+Why a stopped run cannot recover
+--------------------------------
+A modulator run that stops fails its step at every size down to 1e-19 s.
+Three observations on one stopped run at tt (the looser setting of the next
+entry, 13 cycles, deterministic, about 20 s) show why. With itl4 raised from
+100 to 1000, every one of the 1000 Newton iterations of every retry failed.
+The node that ngspice names ("vcm" in almost every stop) is only the first
+node in the order of creation: with the modulator instance moved to the top
+of the deck it named ``ibias``, and with the comparator moved to the top of
+the top level it named ``xdut.xcomp.tail``, while an isolated 1 kΩ and 1 pF
+dummy node placed first passed. So the whole connected solution is bad. With
+floating-point traps armed from 5 s of CPU on (a preloaded library that
+unmasks the invalid-operation trap), the first invalid operation came just
+before the stop, in a square root inside ``psp103.osdi`` for instance
+``xdut.xcomp.xr1``, and at that iteration the previous solution held node
+voltages of -15 kV to +7 MV. In ngspice 45 a step that fails to converge is
+retried from the last Newton iterate, not from the accepted solution, and the
+OSDI models read their terminal voltages from that vector (ngspice's
+``osdiload.c`` passes ``CKTrhsOld`` as the previous solution and has no
+predictor step). One diverged Newton attempt therefore gives PSP voltages at
+which it returns NaN, and every retry starts from them. A stop is thus any
+Newton divergence anywhere in the run; what the integration setting controls
+is how often a step is large enough to diverge. This is a property of the
+simulator, recorded here because it decides which settings can run long.
+
+A cheaper setting that stops
+----------------------------
+Loosening the truncation tolerances cuts the cost, but each setting tried
+stops. At tt, 40-cycle runs at 0.1 of full scale, four to six sharing the
+machine (2026-12-23): trtol 10 cut the Newton iterations a cycle by 15 %,
+reltol 1.5e-3 by 19 %, trtol 15 by 39 %, trtol 20 by 51 %, and trtol 15 with
+reltol 2e-3 by 65 %; trtol 30 stopped in cycle 9. With trtol 15 and reltol
+2e-3, eight runs at DC inputs from -0.45 to +0.5 of full scale all stopped
+within about 450 cycles in all, each within 1 ns of the rising edge of ph1. In the
+run examined, one accepted 0.89 ns step took ph1 from 0 to 1.15 V and every
+ph1 switch with it, and the next step diverged. Adding 10 fF to each
+StrongARM output and 5 fF to each of its inner nodes cut that to three stops
+in eight 120-cycle runs (about one in 280 cycles); 5 fF more on each node of
+the set-reset latch left three stops, and ideal resistors in place of the
+five rppd delay resistors left three stops, all at the same edge. So no
+setting cheaper than gear with chgtol 1e-16 and the default tolerances is known
+to run long, the circuit was not changed for it, and the spectrum and trim
+rows stay out of the configuration (pending).
+
+Floating trim plates
+--------------------
+The unselected plates of the trim array floated, and the middle node of the
+bridged bit had no DC path (0 V through the solver's shunt). Each plate now
+has a static gate to VCM, driven by the complement of its select, and RST
+sets both middle nodes to VCM. At minimum size (0.3u/0.6u, about 325 kΩ at
+VCM at the slow corner, from 48.6 kΩ for 2u/4u in ``tg_ron``) a tie returned
+a plate that the top plate kicked in ph2 with a time constant of about 11 ns
+on the 35 fF of bit 5, and the settling bench, which runs at code 32 where
+every plate is tied, read 0.086 % at slow (0.0078 % before). With 1u/2u ties
+(3.4 ns) it read 0.0012 %, 0.0068 % and 0.0033 % at tt, slow and fast
+(``signoff sim signoff/sumtrim.toml settle``, 2026-12-23). In a 30-cycle
+modulator run at tt with the minimum-size ties the plates stayed between 0.45
+and 0.74 V and returned to VCM between kicks; that run was not repeated with
+the 1u/2u ties. The ties and middle-node gates add 28 devices.
+
+Offset operating point with the replica reference
+-------------------------------------------------
+After the CMFB reference moved to the replica node, the offset bench printed
+its failed-measure value (999 mV) at seed 7: the operating point had found a
+solution with the bench's nulling loop driving the inputs about 100 V apart,
+since the behavioural source had unbounded gain. The loop's drive is now
+bounded to ±50 mV with the same gain of 1000 at the null, and the 20 seeds
+at tt read 0.019 to 2.80 mV (seed 7: 0.63 mV).
+
+Cost with the ties
+------------------
+With the trim ties (298 PSP transistors) a 40-cycle run at 0.1 of full scale
+costs 243.6 s of CPU at tt, 255.5 s at slow and 214.0 s at fast for its 48
+cycles with the three sharing the machine (2026-12-23): 5.1, 5.3 and 4.5 s a
+cycle, with about 2780, 2900 and 2590 Newton iterations a cycle. The
+2096-cycle spectrum would take about three hours on one core.

@@ -138,9 +138,13 @@ not built yet, or a run still misses, the row names the pending item.
      - Unselected trim plates float, and the bridged bit's middle node has
        no DC path (it reached -0.31 V at tt in a modulator run).
      - minor
-     - Not built yet: ties of unselected plates to VCM and a path for the
-       middle node during RST, or a fast-hot run over 500 µs.
-     - Pending row ``trim_ties``.
+     - Each plate has a static 1u/2u gate to VCM, driven by the complement
+       of its select, and RST sets both middle nodes to VCM. The ties had to
+       be larger than minimum to settle within ph2 at slow (design notes,
+       "Floating trim plates").
+     - The settling bench, which runs at code 32 with every plate tied, at
+       every corner; the trim rows, which would show the offset, are pending
+       (``offset_trimmed``).
    * - L5
      - The stability decks of the two OTAs were 200-line copies.
      - minor

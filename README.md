@@ -28,7 +28,7 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 | `cells/sumtrim_tg.spice` | transmission gate, sized per use |
 | `cells/sumtrim_phases.spice` | non-overlapping phases from RC delays of rppd and cap_cmim, delayed phases, DAC steering through pass gates, strobe 1.2 ns into ph1 |
 | `cells/sumtrim_comp.spice` | StrongARM latch, buffered into a ratioed set-reset latch with output buffers |
-| `cells/sumtrim_trim.spice` | 6-bit offset-binary array of 2.2 fF units, bridged bit 0, inverted MSB |
+| `cells/sumtrim_trim.spice` | 6-bit offset-binary array of 2.2 fF units, bridged bit 0, inverted MSB, unselected plates tied to VCM |
 | `cells/sumtrim.spice` | top level, bias diode and the estimated wiring of the clock tree |
 
 ## Ports
@@ -42,7 +42,7 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 | VCMI | input | 0.3 V, OTA input common mode |
 | VREFP, VREFN | input | VCM ± 0.35 V |
 | INP, INN | input | differential input, full scale ±0.7 V |
-| RST | input | high holds both summing nodes at VCMI, shorts the outputs of each integrator to each other and the first-stage outputs of each OTA, while the CMFB keeps running |
+| RST | input | high holds both summing nodes at VCMI, shorts the outputs of each integrator to each other and the first-stage outputs of each OTA, and sets the middle nodes of trim bit 0 to VCM, while the CMFB keeps running |
 | CAL | input | high shorts the sampled input to VCM |
 | TRIM[5:0] | input | offset-binary trim code, 32 is no trim, LSB 0.77 mV; raising TRIM raises the mean of BIT |
 | BIT | output | bitstream, 1 when the input is positive |
