@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff clean
+.PHONY: all setup test pytest signoff demo clean
 
 all: test
 
@@ -22,6 +22,10 @@ signoff:
 		signoff run $$config || exit 1; \
 		echo "signoff wall time for $$config: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# the spectrum bench at tt and its plot, build/demo/spectrum_tt.png (about three hours)
+demo: setup
+	$(PYTHON) benches/demo.py
 
 clean:
 	rm -rf build
