@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C). With it the solver stops that had ended most long runs became rare, but not gone: a 2096-cycle spectrum at tt, run once outside CI with that setting and abstol 1e-10, stopped at cycle 1911 (see `doc/design_notes.rst`), so no transistor SNDR over the specified window exists yet. At about 3.4 s of CPU a cycle the spectrum and the trim row do not fit in CI either, so they stand in `signoff/pending`. The start-up row misses at the fast corner (21.9 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C), and the transfer bench's 744 cycles ran without a stop at all three corners in the last CI run. Solver stops are rarer but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 5 s of CPU a cycle the 2096-cycle spectrum needs about three hours on one core and the trim row about 33 CPU-hours, so neither is in CI and no transistor SNDR over the specified window exists yet; both stand in `signoff/pending`. The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -51,27 +51,28 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. Unless the row says otherwise, the figures come from the bench runs of the CI run of commit 19a4707 on a clean clone (2026-12-23), whose circuits and decks are those of the commit after it; that run was stopped during its transfer bench to put the start-up row back on the pending list. The transfer figures come from `signoff sim signoff/sumtrim.toml transfer` at each corner on the same day: slow with the present setting, tt and fast with abstol 1e-10. `doc/results.rst` is generated from a full signoff run by `doc/results_table.py`.
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 3c563bf on a clean clone (2026-12-23). That run ended SIGNOFF FAIL on one item only, the pending row of the transfer bench at fast, under which nothing failed any more; the row was then removed, and the circuits and decks are unchanged since. `doc/results.rst` is generated from the same run by `doc/results_table.py`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0013 % | 0.0078 % | 0.0033 % | met |
+| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0012 % | 0.0068 % | 0.0033 % | met |
 | ota1 phase margin, differential | ≥ 60° | 78.6° | 89.8° | 68.2° | met |
 | ota1 phase margin, CMFB | ≥ 60° | 80.3° | 70.9° | 83.2° | met |
 | ota2 phase margin, differential | ≥ 60° | 85.9° | 94.4° | 79.1° | met |
 | ota2 phase margin, CMFB | ≥ 60° | 73.8° | 66.4° | 77.6° | met |
+| ota1 input offset before trim, 20 seeds | ≤ 15 mV | 2.80 mV (worst seed) | | | met |
 | power | ≤ 1.2 mW | 0.650 mW | | | met |
-| start-up common-mode error | ≤ 20 mV | 10.3 mV | 11.2 mV | 21.9 mV | missed at fast, pending |
-| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.06 % | met in these runs; judged in CI |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | no figure | | | pending: not in CI, the one run stopped at cycle 1911 |
+| start-up common-mode error | ≤ 20 mV | 10.3 mV | 11.6 mV | 22.0 mV | missed at fast, pending |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.08 % | met |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | no figure | | | pending: not in CI (about three hours a run) |
 | offset after trim, 20 seeds | ≤ 3 mV | no figure | | | pending, not in CI |
 | SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
 
-The project's own rows in the same run: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, at tt / slow / fast. The offset of the first OTA over 20 seeds, the rail excursion and the gain curve are in `doc/results.rst` once a full run has made it.
+The project's own rows in the same run, at tt / slow / fast: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, worst rail excursion of the phase generator and comparator 112.9 / 99.8 / 117.0 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
 
 ## CPU cost and CI time
 
-The assembled modulator costs 3.7 s of CPU a cycle at the slow corner and 3.4 s at tt (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-23, with four to six simulations sharing the 8 cores). A cycle takes about 580 accepted and 230 to 260 rejected time points and 2700 to 2900 Newton iterations, and nine tenths of the time is the evaluation of the 268 PSP transistors. The charge tolerance that ended the solver stops took the cost at tt from 1.8 s to 3.4 s a cycle. The 2096-cycle spectrum needs about two hours on one core and the trim row (60 runs of 392 cycles) about 23 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`; the cost has to come down three- to fourfold first. The signoff run that CI made on a clean clone of commit d87b59a (2026-12-23) spent 2943 s, 49 minutes, on its spec group on 8 cores and ended SIGNOFF FAIL on two misses now listed as pending (an offset seed with no value, a stop of the transfer bench at fast). That is 19 minutes over the 30-minute aim, and the whole set of rows, with the spectrum and trim benches, would need about three hours on 8 cores, six times the aim.
+With the trim ties (298 PSP transistors) the assembled modulator costs 5.3 s of CPU a cycle at the slow corner, 5.1 s at tt and 4.5 s at fast (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, three runs sharing the 8 cores, 2026-12-23), with about 2600 to 2900 Newton iterations a cycle; nine tenths of the time is the evaluation of the transistors, and the time points cluster at the edges of the phase generator. The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting runs long. The 2096-cycle spectrum needs about three hours on one core and the trim row (60 runs of 392 cycles) about 33 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`. The CI run of commit 3c563bf spent 3995 s, 67 minutes, on its spec group, with two further simulations of this work sharing the machine (a transfer run at fast and the spectrum of `make demo`); that is 37 minutes over the 30-minute aim, and the whole set of rows with the spectrum and trim benches would need several hours on 8 cores.
 
 ## Use
 
@@ -80,9 +81,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off tool 
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs pytest and `signoff run` on each configuration in `signoff/` |
+| `make demo` | runs the spectrum bench at tt outside signoff (`benches/demo.py`, about three hours of one core) and draws `build/demo/spectrum_tt.png`; a solver stop ends it with an error |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-The spectrum deck (`benches/spectrum.sp` with `benches/spectrum_post.py`) and the trim command bench (`benches/trim.py`) are written but not in the configuration, for the cost given above, so there is no `make demo` spectrum yet.
+The spectrum deck (`benches/spectrum.sp` with `benches/spectrum_post.py`) and the trim command bench (`benches/trim.py`) are written but not in the configuration, for the cost given above; `make demo` runs the spectrum deck once by itself.
 
 The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
