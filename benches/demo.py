@@ -10,11 +10,11 @@ import os
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "demo"
-LEAVES = ["sumtrim_tg", "sumtrim_phases", "sumtrim_comp", "sumtrim_ota1", "sumtrim_ota2", "sumtrim_trim"]
 VDD = 1.2
 
 # the kit's typical corner at 1.2 V and 27 C, as the tt corner of the limits file
@@ -38,11 +38,19 @@ def kit_folder():
     return folder
 
 
+def leaves():
+    """The leaf cells that the configuration lists; the decks include the levels above."""
+    library = tomllib.loads((ROOT / "signoff" / "sumtrim.toml").read_text()).get("library", {})
+    if not library.get("cells"):
+        raise SystemExit("demo: signoff/sumtrim.toml lists no cells")
+    return library["cells"]
+
+
 def deck(kit):
     lines = [f"* sumtrim spectrum at tt, {VDD} V, 27 C, written by benches/demo.py"]
     lines += [f".lib {kit}/models/{name} {section}" for name, section in CORNER]
     lines += [".temp 27", f".param vdd={VDD}"]
-    lines += [f".include {ROOT}/cells/{leaf}.spice" for leaf in LEAVES]
+    lines += [f".include {ROOT}/cells/{leaf}.spice" for leaf in leaves()]
     body = (ROOT / "benches" / "spectrum.sp").read_text().splitlines()
     # the bench's title line stays first
     return "\n".join(body[:1] + lines + body[1:]) + "\n"
