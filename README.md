@@ -51,7 +51,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 3c563bf on a clean clone (2026-12-23). That run ended SIGNOFF FAIL on one item only, the pending row of the transfer bench at fast, under which nothing failed any more; the row was then removed, and the circuits and decks are unchanged since. `doc/results.rst` is generated from the same run by `doc/results_table.py`.
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 549f46b on a clean clone (2026-12-23), which ended SIGNOFF OPEN; the CI run of the commit before it, 3c563bf, printed the same values and ended SIGNOFF FAIL only on the pending row of the transfer bench at fast, under which nothing failed any more, and that row was then removed. `doc/results.rst` is generated from the run of 549f46b by `doc/results_table.py`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The project's own rows in the same run, at tt / slow / fast: phase gap 3.52 / 5.
 
 ## CPU cost and CI time
 
-With the trim ties (298 PSP transistors) the assembled modulator costs 5.3 s of CPU a cycle at the slow corner, 5.1 s at tt and 4.5 s at fast (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, three runs sharing the 8 cores, 2026-12-23), with about 2600 to 2900 Newton iterations a cycle; nine tenths of the time is the evaluation of the transistors, and the time points cluster at the edges of the phase generator. The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting runs long. The 2096-cycle spectrum needs about three hours on one core and the trim row (60 runs of 392 cycles) about 33 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`. The CI run of commit 3c563bf spent 3995 s, 67 minutes, on its spec group, with two further simulations of this work sharing the machine (a transfer run at fast and the spectrum of `make demo`); that is 37 minutes over the 30-minute aim, and the whole set of rows with the spectrum and trim benches would need several hours on 8 cores.
+With the trim ties (298 PSP transistors) the assembled modulator costs 5.3 s of CPU a cycle at the slow corner, 5.1 s at tt and 4.5 s at fast (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, three runs sharing the 8 cores, 2026-12-23), with about 2600 to 2900 Newton iterations a cycle; nine tenths of the time is the evaluation of the transistors, and the time points cluster at the edges of the phase generator. The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting runs long. The 2096-cycle spectrum needs about three hours on one core and the trim row (60 runs of 392 cycles) about 33 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`. The CI run of commit 549f46b on a clean clone took 3317 s, 55 minutes, for the whole signoff run (3314 s in its spec group, 3323 s for `.ci/run`), with the spectrum of `make demo` sharing the machine on one core; that is 25 minutes over the 30-minute aim. The run of 3c563bf, with a further transfer run sharing the machine, spent 3995 s on its spec group. The whole set of rows with the spectrum and trim benches would need several hours on 8 cores.
 
 ## Use
 
