@@ -334,3 +334,13 @@ costs 243.6 s of CPU at tt, 255.5 s at slow and 214.0 s at fast for its 48
 cycles with the three sharing the machine (2026-12-23): 5.1, 5.3 and 4.5 s a
 cycle, with about 2780, 2900 and 2590 Newton iterations a cycle. The
 2096-cycle spectrum would take about three hours on one core.
+
+A spectrum that finished
+------------------------
+With the trim ties and the one clocked setting, the spectrum deck at tt ran
+its 2096 cycles without a stop once, outside CI (``make demo`` on the
+circuits of commit 3c563bf, started 2026-12-23 22:08 and finished after about
+two and a half hours of one core, mostly beside a CI run). It read 71.8 dB
+SNDR for a -6.0 dBFS tone at bin 5 over the 2048-cycle window
+(``doc/spectrum_tt.png``). One clean run is not a stop count, and at this
+cost the row is not in CI (pending).

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C), and the transfer bench's 744 cycles ran without a stop at all three corners in the last CI run. Solver stops are rarer but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 5 s of CPU a cycle the 2096-cycle spectrum needs about three hours on one core and the trim row about 33 CPU-hours, so neither is in CI and no transistor SNDR over the specified window exists yet; both stand in `signoff/pending`. The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C), and the transfer bench's 744 cycles ran without a stop at all three corners in the last CI run. Solver stops are rarer but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 5 s of CPU a cycle the 2096-cycle spectrum needs two and a half to three hours on one core and the trim row about 33 CPU-hours, so neither is in CI and both stand in `signoff/pending`. One spectrum run at tt outside CI (`make demo`) finished without a stop and read 71.8 dB SNDR for a -6.0 dBFS tone over the 2048-cycle window (`doc/spectrum_tt.png`). The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -64,9 +64,11 @@ Every figure below is from transistor-level schematics with the kit's junction a
 | power | ≤ 1.2 mW | 0.650 mW | | | met |
 | start-up common-mode error | ≤ 20 mV | 10.3 mV | 11.6 mV | 22.0 mV | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.08 % | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | no figure | | | pending: not in CI (about three hours a run) |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB (`make demo`, outside CI) | | | pending: met in that one run, not in CI (about 2.5 hours a run) |
 | offset after trim, 20 seeds | ≤ 3 mV | no figure | | | pending, not in CI |
 | SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
+
+The transistor SNDR comes from one `make demo` run of the spectrum deck at tt on the circuits of commit 3c563bf (2026-12-23, about 2.5 hours of one core, no solver stop): 71.8 dB at -6.0 dBFS, Hann window, tone at bin 5 of 2048, band bins up to 62.5 kHz, with 48 lead-in cycles dropped; its plot, drawn by `benches/spectrum_post.py`, is `doc/spectrum_tt.png`.
 
 The project's own rows in the same run, at tt / slow / fast: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, worst rail excursion of the phase generator and comparator 112.9 / 99.8 / 117.0 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
 
@@ -93,3 +95,4 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results.rst`: the figures of the last recorded runs.
+- `doc/spectrum_tt.png`: the spectrum of the `make demo` run above, drawn by `benches/spectrum_post.py`.
