@@ -1,6 +1,5 @@
 """Rail excursion of the nodes of a block."""
 
-
 import numpy as np
 import pytest
 
