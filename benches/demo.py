@@ -68,6 +68,8 @@ def main():
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / "run.sp").write_text(deck(kit))
     (FOLDER / ".spiceinit").write_text(spiceinit(kit))
+    # a bitstream left by an earlier run must not pass for this one
+    (FOLDER / "bit.txt").unlink(missing_ok=True)
     print(f"demo: running {FOLDER / 'run.sp'} (2096 cycles)", flush=True)
     with open(FOLDER / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=FOLDER, stdout=log, stderr=subprocess.STDOUT)
