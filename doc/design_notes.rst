@@ -342,5 +342,33 @@ its 2096 cycles without a stop once, outside CI (``make demo`` on the
 circuits of commit 3c563bf, started 2026-12-23 22:08 and finished after about
 two and a half hours of one core, mostly beside a CI run). It read 71.8 dB
 SNDR for a -6.0 dBFS tone at bin 5 over the 2048-cycle window
-(``doc/spectrum_tt.png``). One clean run is not a stop count, and at this
-cost the row is not in CI (pending).
+(``doc/spectrum_tt.png``). The spectrum bench then went into the
+configuration at that cost. In the CI run of commit 0f8990d on a clean clone
+(2026-12-24) it ran 2 hours and 33 minutes of wall time at tt without a stop
+and read 71.78 dB at -6.04 dBFS, and that run took 9216 s in all.
+
+Where the time of a cycle goes
+------------------------------
+The spectrum bench runs in CI at its full cost, because no cheaper setting is
+known to run long. Two measurements at tt show where that cost lies (40 cycles
+after reset at 0.1 of full scale, 2026-12-24). Run alone, the modulator took
+3.9 s of CPU a cycle with 577 accepted and 228 rejected time points and 2740
+Newton iterations a cycle. Almost every point falls within 1 ns of an edge of
+the phase generator: each edge of ph1, ph2, ph1d, ph2d, the strobe and the
+clock takes 20 to 45 points at steps of 20 to 40 ps, and the 85 ns between the
+two bursts take about 25 points. The same run with the trim array removed (a
+trial, not a design) took the same number of iterations but 2.7 s a cycle
+against 3.8 s with the array, three runs sharing the machine, so the 80
+transistors of the array, which are static during a conversion, cost about 30 %
+of the time through their evaluation at every iteration. A cheaper modulator
+therefore needs fewer edges in the phase generator, fewer points an edge, or
+fewer devices in the trim array.
+
+A charge tolerance of 1e-15 C, which had run 2000 cycles clean on the circuit
+before the replica CMFB reference, no longer does. On the present circuit at
+tt, of two 500-cycle runs with it, the run at +0.35 of full scale stopped in
+cycle 221, 42.4 ns into the cycle where the strobe rises, and the run at -0.3
+finished (3.3 s of CPU a cycle, five simulations sharing the machine,
+2026-12-24). With 1e-16 C, three 500-cycle runs at -0.45, +0.2 and +0.45 of
+full scale finished without a stop (4.3 s of CPU a cycle, four sharing the
+machine, the same day), so the benches keep 1e-16 C.

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level. Its short runs (power, start-up, settling) and the transfer bench at three DC inputs run at every corner in CI as plain ngspice decks, with one integration setting for every clocked bench (gear with a charge tolerance of 1e-16 C), and the transfer bench's 744 cycles ran without a stop at all three corners in the last CI run. Solver stops are rarer but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 5 s of CPU a cycle the 2096-cycle spectrum needs two and a half to three hours on one core and the trim row about 33 CPU-hours, so neither is in CI and both stand in `signoff/pending`. One spectrum run at tt outside CI (`make demo`) finished without a stop and read 71.8 dB SNDR for a -6.0 dBFS tone over the 2048-cycle window (`doc/spectrum_tt.png`). The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level and converts. In the last CI run the 2096-cycle spectrum bench at tt read 71.8 dB SNDR for a -6.0 dBFS tone over its 2048-cycle window (`doc/spectrum_tt.png`), and the transfer bench at three DC inputs met its row at every corner. Every clocked bench is a plain ngspice deck with one integration setting (gear with a charge tolerance of 1e-16 C). Solver stops are rare but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 4 s of CPU a cycle the spectrum runs two and a half hours on one core, which sets the wall time of CI, and the trim row would need about 33 CPU-hours, so the trim bench is not in CI and its row stands in `signoff/pending`. The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -51,7 +51,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 549f46b on a clean clone (2026-12-23), which ended SIGNOFF OPEN; the CI run of the commit before it, 3c563bf, printed the same values and ended SIGNOFF FAIL only on the pending row of the transfer bench at fast, under which nothing failed any more, and that row was then removed. `doc/results.rst` is generated from the run of 549f46b by `doc/results_table.py`.
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 0f8990d on a clean clone (2026-12-24), which ended SIGNOFF OPEN. Apart from the SNDR, which that run was the first to measure in CI, its values are the same as those of the CI run of commit 549f46b. `doc/results.rst` is generated from the run of 0f8990d by `doc/results_table.py`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -64,17 +64,19 @@ Every figure below is from transistor-level schematics with the kit's junction a
 | power | ≤ 1.2 mW | 0.650 mW | | | met |
 | start-up common-mode error | ≤ 20 mV | 10.3 mV | 11.6 mV | 22.0 mV | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.08 % | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB (`make demo`, outside CI) | | | pending: met in that one run, not in CI (about 2.5 hours a run) |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | met |
 | offset after trim, 20 seeds | ≤ 3 mV | no figure | | | pending, not in CI |
 | SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
 
-The transistor SNDR comes from one `make demo` run of the spectrum deck at tt on the circuits of commit 3c563bf (2026-12-23, about 2.5 hours of one core, no solver stop): 71.8 dB at -6.0 dBFS, Hann window, tone at bin 5 of 2048, band bins up to 62.5 kHz, with 48 lead-in cycles dropped; its plot, drawn by `benches/spectrum_post.py`, is `doc/spectrum_tt.png`.
+The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that CI run. An earlier `make demo` run on the circuits of commit 3c563bf read the same 71.8 dB.
 
 The project's own rows in the same run, at tt / slow / fast: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, worst rail excursion of the phase generator and comparator 112.9 / 99.8 / 117.0 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
 
 ## CPU cost and CI time
 
-With the trim ties (298 PSP transistors) the assembled modulator costs 5.3 s of CPU a cycle at the slow corner, 5.1 s at tt and 4.5 s at fast (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, three runs sharing the 8 cores, 2026-12-23), with about 2600 to 2900 Newton iterations a cycle; nine tenths of the time is the evaluation of the transistors, and the time points cluster at the edges of the phase generator. The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting runs long. The 2096-cycle spectrum needs about three hours on one core and the trim row (60 runs of 392 cycles) about 33 CPU-hours, so those two benches are not in the configuration and their rows stand in `signoff/pending`. The CI run of commit 549f46b on a clean clone took 3317 s, 55 minutes, for the whole signoff run (3314 s in its spec group, 3323 s for `.ci/run`), with the spectrum of `make demo` sharing the machine on one core; that is 25 minutes over the 30-minute aim. The run of 3c563bf, with a further transfer run sharing the machine, spent 3995 s on its spec group. The whole set of rows with the spectrum and trim benches would need several hours on 8 cores.
+The assembled modulator (298 PSP transistors) costs 4.2 s of CPU a cycle at the slow corner, with 584 accepted and 261 rejected time points and about 2900 Newton iterations a cycle, and 3.9 s at tt run alone (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-24; the slow run shared the 8 cores with five others). Nine tenths of the time is the evaluation of the transistors, the time points cluster within 1 ns of each edge of the phase generator, and the static trim array takes about 30 % of the time (design notes, "Where the time of a cycle goes"). The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting is known to run long.
+
+The CI run of commit 0f8990d on a clean clone took 9216 s, 2 hours and 34 minutes, for the whole signoff run (9222 s for `.ci/run`). The spectrum bench at tt sets that time: it ran for 2 hours and 33 minutes on one core, while every other bench had finished within the first 56 minutes. That is two hours over the 30-minute aim (pending row `ci_time`). The trim row (60 runs of 392 cycles) would need about 33 CPU-hours, so its bench is not in the configuration.
 
 ## Use
 
@@ -83,10 +85,10 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off tool 
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs pytest and `signoff run` on each configuration in `signoff/` |
-| `make demo` | runs the spectrum bench at tt outside signoff (`benches/demo.py`, about three hours of one core) and draws `build/demo/spectrum_tt.png`; a solver stop ends it with an error |
+| `make demo` | runs the spectrum bench at tt outside signoff (`benches/demo.py`, about two and a half hours of one core) and draws `build/demo/spectrum_tt.png`; a solver stop ends it with an error |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-The spectrum deck (`benches/spectrum.sp` with `benches/spectrum_post.py`) and the trim command bench (`benches/trim.py`) are written but not in the configuration, for the cost given above; `make demo` runs the spectrum deck once by itself.
+The trim command bench (`benches/trim.py`) is written but not in the configuration, for the cost given above. `make test` takes about as long as the spectrum bench.
 
 The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
@@ -95,4 +97,4 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results.rst`: the figures of the last recorded runs.
-- `doc/spectrum_tt.png`: the spectrum of the `make demo` run above, drawn by `benches/spectrum_post.py`.
+- `doc/spectrum_tt.png`: the spectrum of the CI run above, drawn by `benches/spectrum_post.py`.
