@@ -368,7 +368,7 @@ A charge tolerance of 1e-15 C, which had run 2000 cycles clean on the circuit
 before the replica CMFB reference, no longer does. On the present circuit at
 tt, of two 500-cycle runs with it, the run at +0.35 of full scale stopped in
 cycle 221, 42.4 ns into the cycle where the strobe rises, and the run at -0.3
-finished (3.3 s of CPU a cycle, five simulations sharing the machine,
+finished (3.3 s of CPU a cycle, five to seven simulations sharing the machine,
 2026-12-24). With 1e-16 C, three 500-cycle runs at -0.45, +0.2 and +0.45 of
 full scale finished without a stop (4.3 s of CPU a cycle, four sharing the
 machine, the same day), so the benches keep 1e-16 C.
