@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff demo clean
+.PHONY: all setup test pytest signoff demo crossings clean
 
 all: test
 
@@ -26,6 +26,14 @@ signoff:
 # the spectrum bench at tt and its plot, build/demo/spectrum_tt.png (about three hours)
 demo: setup
 	$(PYTHON) benches/demo.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
+CROSSING_BENCHES := tg_ron phases comp rails stb_ota1 stb_ota2 ota1_gain settle startup
+
+crossings:
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+		--out build/crossings
 
 clean:
 	rm -rf build

@@ -349,8 +349,8 @@ and read 71.78 dB at -6.04 dBFS, and that run took 9216 s in all.
 
 Where the time of a cycle goes
 ------------------------------
-The spectrum bench runs in CI at its full cost, because no cheaper setting is
-known to run long. Two measurements at tt show where that cost lies (40 cycles
+No cheaper setting is known to run long, so the spectrum bench can only run
+at its full cost. Two measurements at tt show where that cost lies (40 cycles
 after reset at 0.1 of full scale, 2026-12-24). Run alone, the modulator took
 3.9 s of CPU a cycle with 577 accepted and 228 rejected time points and 2740
 Newton iterations a cycle. Almost every point falls within 1 ns of an edge of
@@ -372,3 +372,39 @@ finished (3.3 s of CPU a cycle, five to seven simulations sharing the machine,
 2026-12-24). With 1e-16 C, three 500-cycle runs at -0.45, +0.2 and +0.45 of
 full scale finished without a stop (4.3 s of CPU a cycle, four sharing the
 machine, the same day), so the benches keep 1e-16 C.
+
+The spectrum and the CI time limit
+----------------------------------
+The signoff run of commit 0f8990d with the spectrum bench took 9216 s, but CI
+stops after 120 minutes, so that commit did not land. The spectrum bench is
+therefore out of the configuration again, function_typical is pending with
+that run's 71.78 dB, and ``make demo`` runs the same deck outside signoff.
+Without the spectrum, the transfer bench sets the wall time of the signoff
+run (about 56 minutes in that run).
+
+Five trials looked for the missing factor of two or more (tt, 40-cycle runs
+at 0.1 of full scale with the clocked setting, two or three runs sharing the
+machine, 2026-12-24). None was adopted, because together they cut the cost by
+about a fifth and none was run long enough to count its stops.
+
+- A phase generator with one-sided delays: the gap delays only the start of a
+  phase, the bottom-plate delay only the end of a delayed phase, and the
+  strobe rises with the start gate as soon as ph2d has ended. The edges of a
+  cycle then fall in six bursts instead of twelve, but each burst took more
+  points. The accepted time points fell from 581 to 515 a cycle and the
+  Newton iterations by 13 %. Within a burst the step is 5 to 20 ps, and every
+  gate that switches in a chain adds 10 to 20 points, so the cost follows the
+  number of transitions, not the number of bursts.
+- The same generator with its phase drivers at half and a quarter of their
+  width, so with edges two to four times slower: 5 % and 8 % fewer
+  iterations.
+- The delayed phase started from the first driver stage instead of the
+  complement: no gain, since ph1d still rose 0.38 ns after ph1.
+- ``maxord`` 3 or 4 with gear: the run was identical to the default.
+- The default charge tolerance on the cheaper deck of the phase generator and
+  the comparator: two of four 400-cycle runs stopped with the one-sided
+  generator (four of four with the present one). With 10 to 50 fF of
+  cap_cmim on the inner nodes of the StrongARM, so that their charge exceeds
+  the default tolerance, two of twelve and two of four runs still stopped,
+  some at a clock edge, away from the comparator. So the charge tolerance of
+  1e-16 C stays.

@@ -118,14 +118,16 @@ not built yet, or a run still misses, the row names the pending item.
        function_typical, function_corners and offset_trimmed were never
        judged.
      - serious
-     - The separate long configuration is gone. The transfer and spectrum
-       benches are in ``signoff/sumtrim.toml``; the spectrum runs about two
-       and a half hours on one core beside the other benches. The trim
-       bench is written but not in it, because at 4 to 5 s of CPU a cycle
-       it needs about 33 CPU-hours.
-     - Rows function_corners and function_typical in CI. Pending rows
-       ``sumtrim:spec:offset_trimmed`` and ``ci_time`` until the cost comes
-       down.
+     - The separate long configuration is gone and the transfer bench is in
+       ``signoff/sumtrim.toml``. The spectrum bench met its row in one
+       signoff run (commit 0f8990d, 71.78 dB), but it ran 2 hours and 33
+       minutes on one core, longer than the 120 minutes after which CI
+       stops, so it is out of the configuration again and ``make demo``
+       runs it. The trim bench is written but not in it, because at about
+       4 s of CPU a cycle it needs about 33 CPU-hours.
+     - Row function_corners in CI. Pending rows
+       ``sumtrim:spec:function_typical``, ``sumtrim:spec:offset_trimmed``
+       and ``ci_time`` until the cost comes down.
    * - L3
      - During RST the first OTA drove its reset outputs hard in open loop;
        settling missed at slow (0.177 %) and start-up at fast (37.3 mV).

@@ -1,0 +1,177 @@
+Crossings
+=========
+
+The locked corners pair slow transistors with low supply, cold and slow
+passives, and fast transistors with high supply, heat and fast passives. The
+specification's ranges also allow the crossings below, so each block's
+shortest bench runs once at each of them, outside CI:
+
+.. code-block:: sh
+
+   make crossings
+
+The target calls ``signoff sim`` on ``crossings/crossings.toml``, which
+includes the sign-off configuration and adds the five corners, and leaves its
+logs, ``table.md`` and ``values.csv`` under ``build/crossings/spec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDD
+     - Temperature
+     - rppd and cap_cmim
+   * - slow_cold_high
+     - ss
+     - 1.32 V
+     - -40 °C
+     - wcs
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 °C
+     - bcs
+   * - slow_hot_low
+     - ss
+     - 1.08 V
+     - 85 °C
+     - wcs
+   * - slow_mos_fast_passives
+     - ss
+     - 1.08 V
+     - -40 °C
+     - bcs
+   * - fast_mos_slow_passives
+     - ff
+     - 1.32 V
+     - 85 °C
+     - wcs
+
+The trim array has no bench of its own. It is loaded onto the first
+integrator in ``settle`` and runs in the whole modulator in ``startup``.
+
+Results
+-------
+
+One ``make crossings`` run on the circuits of commit 5a4f291 (2026-12-24,
+2 minutes 45 seconds on 8 cores) printed the figures below. Every locked and
+project row is met at every crossing, so no block was mended and no row was
+added. The two stretch rows miss here as they do at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - slow_cold_high
+     - fast_hot_low
+     - slow_hot_low
+     - slow_mos_fast_passives
+     - fast_mos_slow_passives
+   * - settling (settle)
+     - ≤ 0.1 %
+     - 0.0028 %
+     - 0.0022 %
+     - 0.0063 %
+     - 0.0051 %
+     - 0.0037 %
+   * - ota1 phase margin, differential (stb_ota1)
+     - ≥ 60°
+     - 91.2°
+     - 67.0°
+     - 77.6°
+     - 77.3°
+     - 80.0°
+   * - ota1 phase margin, CMFB (stb_ota1)
+     - ≥ 60°
+     - 77.8°
+     - 82.6°
+     - 80.6°
+     - 69.5°
+     - 84.0°
+   * - ota2 phase margin, differential (stb_ota2)
+     - ≥ 60°
+     - 95.6°
+     - 78.2°
+     - 84.7°
+     - 85.6°
+     - 86.9°
+   * - ota2 phase margin, CMFB (stb_ota2)
+     - ≥ 60°
+     - 71.1°
+     - 76.4°
+     - 73.3°
+     - 65.3°
+     - 78.2°
+   * - start-up common-mode error (startup)
+     - ≤ 20 mV
+     - 9.8 mV
+     - 11.4 mV
+     - 9.7 mV
+     - 13.9 mV
+     - 17.7 mV
+   * - phase gap (phases)
+     - ≥ 1.5 ns
+     - 4.20 ns
+     - 2.90 ns
+     - 4.68 ns
+     - 3.67 ns
+     - 3.96 ns
+   * - bottom-plate delay (phases)
+     - ≥ 1 ns
+     - 3.06 ns
+     - 2.13 ns
+     - 3.55 ns
+     - 2.90 ns
+     - 2.63 ns
+   * - comparator decision for 1 mV (comp)
+     - ≤ 10 ns
+     - 0.60 ns
+     - 0.57 ns
+     - 1.07 ns
+     - 1.50 ns
+     - 0.38 ns
+   * - comparator wrong decisions (comp)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - rail excursion (rails)
+     - ≤ 200 mV
+     - 130.6 mV
+     - 96.4 mV
+     - 98.2 mV
+     - 101.1 mV
+     - 115.1 mV
+   * - 2u/4u gate at VCM (tg_ron), stretch
+     - ≤ 5 kΩ
+     - 3.59 kΩ
+     - 1.68 kΩ
+     - 7.35 kΩ
+     - 48.6 kΩ
+     - 0.84 kΩ
+   * - ota1 A0 (ota1_gain), stretch
+     - ≥ 1000
+     - 948
+     - 662
+     - 649
+     - 781
+     - 811
+   * - ota1 q2 (ota1_gain)
+     - printed
+     - 0.31
+     - 0.52
+     - 0.50
+     - 0.44
+     - 0.35
+
+The lowest figures sit where the extremes of the kit meet: the
+differential margin of ota1 at fast and hot on low supply, the CMFB margins
+with slow transistors and fast passives, and the start-up error with fast
+transistors and slow passives. The A0 of ota1 falls to 649 hot on low supply,
+below its 776 at the fast corner, so the gain sweep of the model has to cover
+that value. The start-up error at the fast corner (22.0 mV, pending) is
+larger than at any crossing.
