@@ -44,7 +44,7 @@ let gap = 1
 let delay = 1
 let lag = 1
 let skew = 0
-let stbrise = 0
+let stblead = 1
 let fails = 0
 
 * Walk the four phase changes: ph1 to ph2 with dp and with dn active, then back
@@ -140,8 +140,12 @@ foreach k 1 2 3 4
   else
     let dx = fall_ph2d - fall_ph2
     let lx = rise_ph1d - rise_ph1
-    if rise_stb - rise_ph1 gt stbrise
-      let stbrise = rise_stb - rise_ph1
+    if rise_stb lt fall_ph2d
+      echo "phases: strobe rises before ph2d ends"
+      let fails = fails + 1
+    end
+    if rise_ph1 - rise_stb lt stblead
+      let stblead = rise_ph1 - rise_stb
     end
   end
   if dx lt delay
@@ -176,13 +180,13 @@ let gap_ns = gap * 1e9
 let delay_ns = delay * 1e9
 let rise_lag_ns = lag * 1e9
 let skew_ns = skew * 1e9
-let stb_rise_ns = stbrise * 1e9
+let stb_lead_ns = stblead * 1e9
 let iavg_ua = -iavg * 1e6
 echo "gap_ns = $&gap_ns"
 echo "delay_ns = $&delay_ns"
 echo "rise_lag_ns = $&rise_lag_ns"
 echo "skew_ns = $&skew_ns"
-echo "stb_rise_ns = $&stb_rise_ns"
+echo "stb_lead_ns = $&stb_lead_ns"
 echo "iavg_ua = $&iavg_ua"
 .endc
 .end

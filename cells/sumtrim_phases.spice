@@ -3,7 +3,7 @@
 .subckt sumtrim_phases clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss
 
 * Clock inverter
-xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives two gates only
+xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives three gates only
 xclkp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Phase 1 start gate
@@ -15,28 +15,27 @@ xg1off g1 ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Phase 1 gap delay
 * All delays are RC stages of the kit's passives, so they move with the resistor and
 * capacitor corners only, and no long-channel gate couples a fast edge into a weak node.
+* The gap delays only the start of a phase and the bottom-plate delay only the end of a
+* delayed phase, and each drives its phase through two inverters. The simulator's time
+* points follow the gate transitions of a cycle, so every stage saved cuts its cost.
 xr1 g1 r1 vss rppd w=0.5u l=38u b=1                        $ 40 kohm, 4 ns with 100 fF
 xc1 r1 vss cap_cmim w=8u l=8u                              $ 100 fF
+xr1off r1 clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ ends ph1 at the clock edge
 
 * Phase 1 drivers
-xa1n a1 r1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1        $ slow input ramp, keep the crowbar small
-xa1p a1 r1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xb1n b1 a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xb1p b1 a1 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xph1bn ph1b b1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF, keeps complement skew low
-xph1bp ph1b b1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
+xph1bn ph1b r1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
+xph1bp ph1b r1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xph1n ph1 ph1b vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
 xph1p ph1 ph1b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 
 * Phase 1 delayed drivers
 xr1d ph1 s1 vss rppd w=0.5u l=24u b=1                      $ 25 kohm, 2.5 ns bottom-plate delay
 xc1d s1 vss cap_cmim w=8u l=8u
-xs1bn s1b s1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs1bp s1b s1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xph1dn ph1d s1b vss vss sg13_lv_nmos w=5u l=0.13u ng=1     $ 0.3 pF
-xph1dp ph1d s1b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
-xph1dbn ph1db ph1d vss vss sg13_lv_nmos w=5u l=0.13u ng=1  $ 0.3 pF, last of the family to stop
-xph1dbp ph1db ph1d vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
+xs1on s1 ph1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ starts ph1d with ph1
+xph1dbn ph1db s1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1    $ 0.3 pF
+xph1dbp ph1db s1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
+xph1dn ph1d ph1db vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ 0.3 pF, last of the family to stop
+xph1dp ph1d ph1db vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 
 * Phase 2 start gate
 xg2 clkb g2 ph1db ph1d vdd vss sumtrim_tg wn=0.5u wp=1u
@@ -45,26 +44,22 @@ xg2off g2 ph1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Phase 2 gap delay
 xr2 g2 r2 vss rppd w=0.5u l=38u b=1                        $ 40 kohm
 xc2 r2 vss cap_cmim w=8u l=8u                              $ 100 fF
+xr2off r2 clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1       $ ends ph2 at the clock edge
 
 * Phase 2 drivers
-xa2n a2 r2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xa2p a2 r2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xb2n b2 a2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xb2p b2 a2 vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1
-xph2bn ph2b b2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
-xph2bp ph2b b2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
+xph2bn ph2b r2 vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
+xph2bp ph2b r2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 xph2n ph2 ph2b vss vss sg13_lv_nmos w=5u l=0.13u ng=1      $ 0.25 pF
 xph2p ph2 ph2b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1
 
 * Phase 2 delayed drivers
 xr2d ph2 s2 vss rppd w=0.5u l=24u b=1                      $ 25 kohm
 xc2d s2 vss cap_cmim w=8u l=8u
-xs2bn s2b s2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs2bp s2b s2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
-xph2dn ph2d s2b vss vss sg13_lv_nmos w=4u l=0.13u ng=1     $ 0.2 pF
-xph2dp ph2d s2b vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
-xph2dbn ph2db ph2d vss vss sg13_lv_nmos w=4u l=0.13u ng=1  $ 0.2 pF, last of the family to stop
-xph2dbp ph2db ph2d vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xs2on s2 ph2b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ starts ph2d with ph2
+xph2dbn ph2db s2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1    $ 0.2 pF
+xph2dbp ph2db s2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
+xph2dn ph2d ph2db vss vss sg13_lv_nmos w=4u l=0.13u ng=1   $ 0.2 pF, last of the family to stop
+xph2dp ph2d ph2db vdd vdd sg13_lv_pmos w=10u l=0.13u ng=1
 
 * Reference steering
 * Pass the held decision to the DAC gates during ph2d and pull them low otherwise, so that
@@ -79,12 +74,10 @@ xdnbn dnb dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1        $ 0.1 pF
 xdnbp dnb dn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 
 * Comparator strobe
-* Strobe about 1 ns into ph1, after the top plates have switched and before ph1d
-* connects Cr to the second integrator's output, so that the comparator sees a quiet input.
-xr1s ph1 s3 vss rppd w=0.5u l=11u b=1                      $ 12 kohm, 1.2 ns
-xc1s s3 vss cap_cmim w=8u l=8u
-xs3bn s3b s3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xs3bp s3b s3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+* Strobe with the phase 1 start gate, as soon as ph2d has shut the steering gates and while
+* the second integrator holds its output, and release it with the clock.
+xs3bn s3b g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs3bp s3b g1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xstbn stb s3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ about 10 fF of strobe load
 xstbp stb s3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 

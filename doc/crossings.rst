@@ -54,9 +54,10 @@ integrator in ``settle`` and runs in the whole modulator in ``startup``.
 Results
 -------
 
-One ``make crossings`` run on the circuits of commit 5a4f291 (2026-12-24,
-2 minutes 45 seconds on 8 cores) printed the figures below. Every locked and
-project row is met at every crossing, so no block was mended and no row was
+One ``make crossings`` run on the circuits with the one-sided phase
+generator (2026-12-24, 2 minutes 15 seconds on 8 cores) printed the figures
+below. An earlier run on the phase generator before it (commit 5a4f291) also
+met every row. Every locked and project row is met at every crossing, so no block was mended and no row was
 added. The two stretch rows miss here as they do at the locked corners.
 
 .. list-table::
@@ -71,11 +72,11 @@ added. The two stretch rows miss here as they do at the locked corners.
      - fast_mos_slow_passives
    * - settling (settle)
      - ≤ 0.1 %
-     - 0.0028 %
-     - 0.0022 %
-     - 0.0063 %
-     - 0.0051 %
-     - 0.0037 %
+     - 0.0038 %
+     - 0.0017 %
+     - 0.0083 %
+     - 0.0047 %
+     - 0.0023 %
    * - ota1 phase margin, differential (stb_ota1)
      - ≥ 60°
      - 91.2°
@@ -106,32 +107,32 @@ added. The two stretch rows miss here as they do at the locked corners.
      - 78.2°
    * - start-up common-mode error (startup)
      - ≤ 20 mV
-     - 9.8 mV
-     - 11.4 mV
-     - 9.7 mV
-     - 13.9 mV
-     - 17.7 mV
+     - 10.2 mV
+     - 11.8 mV
+     - 10.3 mV
+     - 13.6 mV
+     - 18.0 mV
    * - phase gap (phases)
      - ≥ 1.5 ns
-     - 4.20 ns
-     - 2.90 ns
-     - 4.68 ns
-     - 3.67 ns
-     - 3.96 ns
+     - 5.29 ns
+     - 4.00 ns
+     - 5.75 ns
+     - 4.64 ns
+     - 5.22 ns
    * - bottom-plate delay (phases)
      - ≥ 1 ns
-     - 3.06 ns
-     - 2.13 ns
-     - 3.55 ns
-     - 2.90 ns
-     - 2.63 ns
+     - 3.68 ns
+     - 2.66 ns
+     - 4.27 ns
+     - 3.56 ns
+     - 3.25 ns
    * - comparator decision for 1 mV (comp)
      - ≤ 10 ns
-     - 0.60 ns
-     - 0.57 ns
-     - 1.07 ns
-     - 1.50 ns
-     - 0.38 ns
+     - 0.59 ns
+     - 0.56 ns
+     - 1.04 ns
+     - 1.48 ns
+     - 0.37 ns
    * - comparator wrong decisions (comp)
      - 0
      - 0
@@ -141,11 +142,11 @@ added. The two stretch rows miss here as they do at the locked corners.
      - 0
    * - rail excursion (rails)
      - ≤ 200 mV
-     - 130.6 mV
-     - 96.4 mV
-     - 98.2 mV
-     - 101.1 mV
-     - 115.1 mV
+     - 134.1 mV
+     - 99.1 mV
+     - 99.5 mV
+     - 102.4 mV
+     - 121.2 mV
    * - 2u/4u gate at VCM (tg_ron), stretch
      - ≤ 5 kΩ
      - 3.59 kΩ

@@ -380,31 +380,70 @@ stops after 120 minutes, so that commit did not land. The spectrum bench is
 therefore out of the configuration again, function_typical is pending with
 that run's 71.78 dB, and ``make demo`` runs the same deck outside signoff.
 Without the spectrum, the transfer bench sets the wall time of the signoff
-run (about 56 minutes in that run).
+run (3594 s in the CI run of commit 35f7d0c).
 
-Five trials looked for the missing factor of two or more (tt, 40-cycle runs
-at 0.1 of full scale with the clocked setting, two or three runs sharing the
-machine, 2026-12-24). None was adopted, because together they cut the cost by
-about a fifth and none was run long enough to count its stops.
+These trials looked for the missing factor of two or more (tt, 40-cycle runs
+at 0.1 of full scale with the clocked setting, two to four runs sharing the
+machine, 2026-12-24):
 
 - A phase generator with one-sided delays: the gap delays only the start of a
   phase, the bottom-plate delay only the end of a delayed phase, and the
-  strobe rises with the start gate as soon as ph2d has ended. The edges of a
-  cycle then fall in six bursts instead of twelve, but each burst took more
-  points. The accepted time points fell from 581 to 515 a cycle and the
-  Newton iterations by 13 %. Within a burst the step is 5 to 20 ps, and every
-  gate that switches in a chain adds 10 to 20 points, so the cost follows the
-  number of transitions, not the number of bursts.
-- The same generator with its phase drivers at half and a quarter of their
-  width, so with edges two to four times slower: 5 % and 8 % fewer
+  strobe rises with the phase 1 start gate as soon as ph2d has ended. The
+  edges of a cycle then fall in six bursts instead of twelve, but each burst
+  took more points. The accepted time points fell from 581 to 515 a cycle and
+  the Newton iterations by 13 %. Within a burst the step is 5 to 20 ps, and
+  every gate that switches in a chain adds 10 to 20 points, so the cost
+  follows the number of gate transitions, not the number of bursts.
+- The same generator with each phase driven through two inverters instead of
+  four, and each delayed phase through two instead of three: 466 accepted
+  points a cycle and 23 % fewer Newton iterations than the old generator.
+- The one-sided generator with its phase drivers at half and a quarter of
+  their width, so with edges two to four times slower: 5 % and 8 % fewer
   iterations.
 - The delayed phase started from the first driver stage instead of the
   complement: no gain, since ph1d still rose 0.38 ns after ph1.
 - ``maxord`` 3 or 4 with gear: the run was identical to the default.
+- A clock source with tanh edges, which sets no breakpoints, on the
+  two-inverter generator: the run stopped in its tenth cycle.
 - The default charge tolerance on the cheaper deck of the phase generator and
   the comparator: two of four 400-cycle runs stopped with the one-sided
-  generator (four of four with the present one). With 10 to 50 fF of
+  generator (four of four with the old one). With 10 to 50 fF of
   cap_cmim on the inner nodes of the StrongARM, so that their charge exceeds
   the default tolerance, two of twelve and two of four runs still stopped,
   some at a clock edge, away from the comparator. So the charge tolerance of
   1e-16 C stays.
+
+The generator with one-sided delays and two-inverter drivers was adopted (next
+entry). It saves about a quarter of the cost, which is not enough to bring the
+spectrum back into CI.
+
+One-sided delays in the phase generator
+---------------------------------------
+The phase generator now delays only the edges that need it. A fast NMOS
+discharges each gap node at the clock edge, so a phase ends a few gates after
+the clock, and a PMOS charges each bottom-plate node when its phase starts, so
+a delayed phase starts with its phase and only its end is delayed. Each phase
+is driven from its RC node through two inverters, and each delayed phase
+through two. The comparator strobes from the phase 1 start gate, as soon as
+ph2d has ended and while the second integrator holds its output, and is
+released with the clock. The loop timing is unchanged: the comparator samples
+the same value of v2 as before, and the decision reaches the DAC in the next
+ph2d. The phases bench checks that the strobe rises only after ph2d has
+ended.
+
+The phases bench read a gap of 4.61 / 6.20 / 3.81 ns, a bottom-plate delay
+of 3.16 / 4.64 / 2.43 ns and a strobe lead of 5.05 / 7.02 / 4.08 ns before
+ph1 at tt / slow / fast (``signoff sim signoff/sumtrim.toml phases``,
+2026-12-24). The skew between a phase and its complement grew to 0.76 ns at
+slow (0.38 ns at tt), since the complement is now driven straight from the
+slow RC node. Eight 250-cycle runs of the modulator at tt at DC inputs from
+-0.45 to +0.5 of full scale ran without a stop, and so did four 250-cycle runs at slow and four at fast at DC inputs from
+-0.4 to +0.45 of full scale (one core each, 2026-12-24).
+Four 108-cycle runs at tt with the old and the new generator side by side,
+eight sharing the machine, took 504 s and 381 s of CPU on average (4.7 and
+3.5 s a cycle), with 23 % fewer Newton iterations. A 40-cycle run at 0.1 of
+full scale, three runs sharing the machine, took 3.5 s a cycle at slow (490
+accepted and 199 rejected time points and 2330 Newton iterations a cycle)
+and 3.7 s at tt (464, 175 and 2120). The CPU time of one run moves by up to a
+third with the load of the machine, while its iteration count does not, so
+the iterations are the firmer measure.

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts. In the last CI run the 2096-cycle spectrum bench at tt read 71.8 dB SNDR for a -6.0 dBFS tone over its 2048-cycle window (`doc/spectrum_tt.png`), and the transfer bench at three DC inputs met its row at every corner. Every clocked bench is a plain ngspice deck with one integration setting (gear with a charge tolerance of 1e-16 C). Solver stops are rare but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 4 s of CPU a cycle the spectrum runs two and a half hours on one core, which sets the wall time of CI, and the trim row would need about 33 CPU-hours, so the trim bench is not in CI and its row stands in `signoff/pending`. The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level and converts. Its 2096-cycle spectrum bench at tt read 71.8 dB SNDR for a -6.0 dBFS tone over its 2048-cycle window (`doc/spectrum_tt.png`) in one signoff run on a clean clone, on the phase generator before the present one, but that bench ran two and a half hours on one core (about two hours with the present one) and CI stops after two hours, so it is outside the sign-off configuration and its row stands in `signoff/pending`. The transfer bench at three DC inputs meets its row at every corner in CI. Every clocked bench is a plain ngspice deck with one integration setting (gear with a charge tolerance of 1e-16 C). Solver stops are rare but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 3.5 s of CPU a cycle the trim row would need about 33 CPU-hours, so the trim bench is not in CI either. The start-up row misses at the fast corner (22.0 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The whole modulator exists at transistor level and converts. In the last CI run 
             phase generator: CLK -> ph1, ph1d, ph2, ph2d, strobe
 ```
 
-In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v2 and v2 += 0.625 v1 - 0.25 y, with gr·0.625 = 8.0e-4 from the resonator capacitor Cr, which moves the two zeros of the noise transfer function off DC. Both integrators are delaying, with bottom-plate sampling. The input and v1 are sampled in ph1, both integrators integrate in ph2, and the comparator strobes early in ph1. Every switch is a transmission gate.
+In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v2 and v2 += 0.625 v1 - 0.25 y, with gr·0.625 = 8.0e-4 from the resonator capacitor Cr, which moves the two zeros of the noise transfer function off DC. Both integrators are delaying, with bottom-plate sampling. The input and v1 are sampled in ph1, both integrators integrate in ph2, and the comparator strobes between ph2d and ph1, while the second integrator holds its output. Every switch is a transmission gate.
 
 | Cell | Contents |
 |---|---|
@@ -26,7 +26,7 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 | `cells/sumtrim_int1.spice` | ota1, Cs1 = 1 pF, Ci1 = 5 pF, Cr = 6.4 fF, input and DAC switches, CAL input short, reset of summing nodes and outputs |
 | `cells/sumtrim_int2.spice` | ota2, Cs2a = 0.3125 pF, Cs2b = 0.125 pF, Ci2 = 0.5 pF and their switches |
 | `cells/sumtrim_tg.spice` | transmission gate, sized per use |
-| `cells/sumtrim_phases.spice` | non-overlapping phases from RC delays of rppd and cap_cmim, delayed phases, DAC steering through pass gates, strobe 1.2 ns into ph1 |
+| `cells/sumtrim_phases.spice` | non-overlapping phases from one-sided RC delays of rppd and cap_cmim, delayed phases, DAC steering through pass gates, strobe from the phase 1 start gate |
 | `cells/sumtrim_comp.spice` | StrongARM latch, buffered into a ratioed set-reset latch with output buffers |
 | `cells/sumtrim_trim.spice` | 6-bit offset-binary array of 2.2 fF units, bridged bit 0, inverted MSB, unselected plates tied to VCM |
 | `cells/sumtrim.spice` | top level, bias diode and the estimated wiring of the clock tree |
@@ -51,7 +51,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 0f8990d on a clean clone (2026-12-24), which ended SIGNOFF OPEN. Apart from the SNDR, which that run was the first to measure in CI, its values are the same as those of the CI run of commit 549f46b. `doc/results.rst` is generated from the run of 0f8990d by `doc/results_table.py`.
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 35f7d0c on a clean clone (2026-12-24), which ended SIGNOFF OPEN, and `doc/results.rst` is generated from that run by `doc/results_table.py`. The transistor SNDR comes from the signoff run of commit 0f8990d on a clean clone (2026-12-24), the one run that had the spectrum bench in its configuration, on the circuits before the phase generator got its one-sided delays.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -64,19 +64,19 @@ Every figure below is from transistor-level schematics with the kit's junction a
 | power | ≤ 1.2 mW | 0.650 mW | | | met |
 | start-up common-mode error | ≤ 20 mV | 10.3 mV | 11.6 mV | 22.0 mV | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.08 % | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | met |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | met outside CI, pending |
 | offset after trim, 20 seeds | ≤ 3 mV | no figure | | | pending, not in CI |
 | SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
 
-The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that CI run. An earlier `make demo` run on the circuits of commit 3c563bf read the same 71.8 dB.
+The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of the run of 0f8990d. An earlier `make demo` run on the circuits of commit 3c563bf read the same 71.8 dB.
 
-The project's own rows in the same run, at tt / slow / fast: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, worst rail excursion of the phase generator and comparator 112.9 / 99.8 / 117.0 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
+The project's own rows in the CI run of 35f7d0c, at tt / slow / fast: phase gap 3.52 / 5.17 / 2.74 ns and bottom-plate delay 2.58 / 3.89 / 1.92 ns (at least 1.5 and 1 ns), comparator decision 0.59 / 1.51 / 0.38 ns with no wrong decision, worst rail excursion of the phase generator and comparator 112.9 / 99.8 / 117.0 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
 
 ## CPU cost and CI time
 
-The assembled modulator (298 PSP transistors) costs 4.2 s of CPU a cycle at the slow corner, with 584 accepted and 261 rejected time points and about 2900 Newton iterations a cycle, and 3.9 s at tt run alone (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, 2026-12-24; the slow run shared the 8 cores with five others). Nine tenths of the time is the evaluation of the transistors, the time points cluster within 1 ns of each edge of the phase generator, and the static trim array takes about 30 % of the time (design notes, "Where the time of a cycle goes"). The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting is known to run long.
+The assembled modulator (290 PSP transistors) costs 3.5 s of CPU a cycle at the slow corner, with 490 accepted and 199 rejected time points and about 2330 Newton iterations a cycle, and 3.7 s at tt with 2120 iterations (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, three runs sharing the 8 cores, 2026-12-24). The CPU time of a run moves by up to a third with the load of the machine, so the iteration counts are the firmer measure. Nine tenths of the time is the evaluation of the transistors, the time points follow the gate transitions of the phase generator and the comparator, and the static trim array takes about 30 % of the time (design notes, "Where the time of a cycle goes"). The phase generator with one-sided delays and two-inverter drivers cut the Newton iterations by 23 % (design notes, "One-sided delays in the phase generator"). The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting is known to run long.
 
-The CI run of commit 0f8990d on a clean clone took 9216 s, 2 hours and 34 minutes, for the whole signoff run (9222 s for `.ci/run`). The spectrum bench at tt sets that time: it ran for 2 hours and 33 minutes on one core, while every other bench had finished within the first 56 minutes. That is two hours over the 30-minute aim (pending row `ci_time`). The trim row (60 runs of 392 cycles) would need about 33 CPU-hours, so its bench is not in the configuration.
+The signoff run of commit 0f8990d on a clean clone, with the spectrum bench in its configuration, took 9216 s (2 hours and 34 minutes). The spectrum bench set that time: it ran for 2 hours and 33 minutes on one core, while every other bench had finished within the first 56 minutes. CI stops after 120 minutes, so that commit could not land, and the spectrum bench left the configuration again. Without it, the CI run of commit 35f7d0c on a clean clone took 3594 s (just under an hour) for the whole signoff run and 3601 s for `.ci/run`, set by the transfer bench (trial simulations shared the machine with it for its last quarter hour), which is half an hour over the 30-minute aim (pending row `ci_time`). The trials of cheaper phase generators and looser settings found no more than the quarter that the present generator saves (design notes, "The spectrum and the CI time limit"). The trim row (60 runs of 392 cycles) would need about 33 CPU-hours, so its bench is not in the configuration.
 
 ## Use
 
@@ -85,10 +85,11 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off tool 
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs pytest and `signoff run` on each configuration in `signoff/` |
-| `make demo` | runs the spectrum bench at tt outside signoff (`benches/demo.py`, about two and a half hours of one core) and draws `build/demo/spectrum_tt.png`; a solver stop ends it with an error |
+| `make demo` | runs the spectrum deck at tt outside signoff (`benches/demo.py`, about two hours of one core) and draws `build/demo/spectrum_tt.png`; a solver stop ends it with an error |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), about three minutes on 8 cores |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-The trim command bench (`benches/trim.py`) is written but not in the configuration, for the cost given above. `make test` takes about as long as the spectrum bench.
+The trim command bench (`benches/trim.py`) is written but not in the configuration, for the cost given above. `make test` takes about an hour on 8 cores.
 
 The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
@@ -97,4 +98,5 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results.rst`: the figures of the last recorded runs.
-- `doc/spectrum_tt.png`: the spectrum of the CI run above, drawn by `benches/spectrum_post.py`.
+- `doc/crossings.rst`: the block benches at the crossings of the ranges.
+- `doc/spectrum_tt.png`: the transistor spectrum at tt, drawn by `benches/spectrum_post.py`.
