@@ -174,5 +174,5 @@ differential margin of ota1 at fast and hot on low supply, the CMFB margins
 with slow transistors and fast passives, and the start-up error with fast
 transistors and slow passives. The A0 of ota1 falls to 649 hot on low supply,
 below its 776 at the fast corner, so the gain sweep of the model has to cover
-that value. The start-up error at the fast corner (22.0 mV, pending) is
+that value. The start-up error at the fast corner (22.4 mV, pending) is
 larger than at any crossing.

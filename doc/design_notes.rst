@@ -380,7 +380,8 @@ stops after 120 minutes, so that commit did not land. The spectrum bench is
 therefore out of the configuration again, function_typical is pending with
 that run's 71.78 dB, and ``make demo`` runs the same deck outside signoff.
 Without the spectrum, the transfer bench sets the wall time of the signoff
-run (3594 s in the CI run of commit 35f7d0c).
+run (3594 s in the CI run of commit 35f7d0c, and 2637 s in that of commit
+06184fb with the phase generator of the next entry).
 
 These trials looked for the missing factor of two or more (tt, 40-cycle runs
 at 0.1 of full scale with the clocked setting, two to four runs sharing the
