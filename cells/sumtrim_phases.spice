@@ -3,7 +3,7 @@
 .subckt sumtrim_phases clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss
 
 * Clock inverter
-xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives three gates only
+xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives one gate and the phase 2 start gate
 xclkp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * Phase 1 start gate
