@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff demo crossings clean
+.PHONY: all setup test pytest signoff demo trim crossings clean
 
 all: test
 
@@ -23,9 +23,14 @@ signoff:
 		echo "signoff wall time for $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
-# the spectrum bench at tt and its plot, build/demo/spectrum_tt.png (about three hours)
+# the spectrum bench at tt and its plot, build/demo/spectrum_tt.png
 demo: setup
 	$(PYTHON) benches/demo.py
+
+# the trimmed offset over 20 seeds at three corners, outside CI, and its table
+trim: setup
+	signoff sim trim/trim.toml trim -j 8 --out build/trim
+	$(PYTHON) doc/trim_table.py build/trim > doc/trim.rst
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives

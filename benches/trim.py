@@ -13,9 +13,13 @@ from sumtrim.bitstream import read_bits, select  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
 
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error")
+# RST for 8 cycles and 40 more, as the start-up row needs
 LEAD_IN = 49
+# A 128-cycle sinc2 mean reads the code-32 offset to within 0.93 LSB in the ideal loop
+# (tests/test_sinc2.py), so the selected code lands within 1.5 LSB (1.1 mV) of the
+# offset; a 96-cycle window allows 1.85 LSB and would leave the 3 mV row under 1 mV.
 FIRST_WINDOW = 128
-SETTLE = 16
+SETTLE = 8
 FINAL_WINDOW = 200
 PERIOD = 125e-9
 
@@ -107,7 +111,7 @@ def main():
 .include {ROOT}/cells/sumtrim.spice
 .param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0
 .include {ROOT}/benches/modulator.inc
-.option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12
+.option interp method=gear trtol=12 itl4=100 rshunt=1e12
 .save v(bit)
 .tran 125n {cycles * PERIOD:.6e}
 .control

@@ -82,6 +82,32 @@ def test_loop_mean_and_sign(order, level, tolerance):
     assert np.sign(offset_mv(mean)) == np.sign(level)
 
 
+def modulator_loop(level, cycles, v1, v2):
+    """The modulator's loop in units of full scale, with its resonator, from a given state."""
+    resonator = 8.0e-4 / 0.625
+    bits = np.empty(cycles)
+    for n in range(cycles):
+        bits[n] = 1.0 if v2 >= 0 else -1.0
+        v1, v2 = v1 + 0.2 * (level - bits[n]) - resonator * v2, v2 + 0.625 * v1 - 0.25 * bits[n]
+    return bits
+
+
+# The trim bench selects its code from a 128-cycle mean after a 48-cycle lead-in. Over
+# offsets within the trim span this window must read the input to within 1 LSB, and a
+# 64-cycle window must not, so that a factor of two in the length is caught.
+@pytest.mark.parametrize("window, within", [(128, True), (64, False)])
+def test_selection_window_resolution(window, within):
+    lsb = 0.775 / 700
+    rng = np.random.default_rng(3)
+    worst = 0.0
+    for _ in range(400):
+        level = rng.uniform(-24 / 700, 24 / 700)
+        bits = modulator_loop(level, 48 + window, rng.uniform(-0.05, 0.05), rng.uniform(-0.05, 0.05))
+        worst = max(worst, abs(sinc2_mean(bits[48:], window) - level) / lsb)
+    print(f"{window}-cycle window: worst error {worst:.2f} LSB over 400 offsets")
+    assert (worst <= 1.0) == within
+
+
 def test_offset_mv_scale():
     assert offset_mv(0.01) == pytest.approx(7.0)
     assert offset_mv(-0.01) == pytest.approx(-7.0)
