@@ -36,9 +36,9 @@ cinm inm 0 0.5p
 xcmp inp inm stb q qb vddc 0 sumtrim_comp
 
 .save v(vdd) v(stb) v(q) v(qb) v(inp) v(inm) v(inps) v(inms) i(vddc)
-* the one setting of every clocked bench: gear with the default charge tolerance and a
-* looser truncation tolerance, and short steps only at the edges (solver stops, design notes)
-.option method=gear trtol=12 itl4=100 rshunt=1e12
+* the one setting of every clocked bench: gear, with a charge tolerance small enough
+* that the step follows the charge of small devices (solver stops, design notes)
+.option method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 * Keep the 20 ps step: from 0.1 ns up, numerical error outweighs 1 mV and every decision
 * comes out inverted.
 .tran 20p 700n

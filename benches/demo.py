@@ -11,9 +11,9 @@ VDD = 1.2
 
 
 def main():
-    # run the bench of the sign-off configuration at tt
-    print("demo: signoff sim signoff/sumtrim.toml spectrum --corner tt (about 50 minutes)", flush=True)
-    command = ["signoff", "sim", "signoff/sumtrim.toml", "spectrum", "--corner", "tt", "--out", str(FOLDER)]
+    # run the bench at tt; it is outside the sign-off configuration for its cost
+    print("demo: signoff sim demo/demo.toml spectrum --corner tt (about two hours of one core)", flush=True)
+    command = ["signoff", "sim", "demo/demo.toml", "spectrum", "--corner", "tt", "--out", str(FOLDER)]
     if subprocess.run(command, cwd=ROOT).returncode:
         raise SystemExit("demo: signoff sim failed")
 

@@ -31,9 +31,9 @@ c13 stb 0 10f
 
 .save v(vdd) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db)
 .save v(dp) v(dpb) v(dn) v(dnb) v(stb) i(vdd)
-* the one setting of every clocked bench: gear with the default charge tolerance and a
-* looser truncation tolerance, and short steps only at the edges (solver stops, design notes)
-.option method=gear trtol=12 itl4=100 rshunt=1e12
+* the one setting of every clocked bench: gear, with a charge tolerance small enough
+* that the step follows the charge of small devices (solver stops, design notes)
+.option method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 * Keep the 20 ps step: ngspice never steps further, and the edge times need it.
 .tran 20p 290n
 

@@ -31,9 +31,9 @@ cinm inm 0 0.5p
 * Comparator driving the steering gates
 xcmp inp inm stb q qb vdd 0 sumtrim_comp
 
-* the one setting of every clocked bench: gear with the default charge tolerance and a
-* looser truncation tolerance, and short steps only at the edges (solver stops, design notes)
-.option method=gear trtol=12 itl4=100 rshunt=1e12
+* the one setting of every clocked bench: gear, with a charge tolerance small enough
+* that the step follows the charge of small devices (solver stops, design notes)
+.option method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 * Keep a 20 ps step so that a kick shorter than an edge is seen.
 .tran 20p 1010n
 

@@ -53,9 +53,9 @@ xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias
 xtrim topp topn trim0 trim1 trim2 trim3 trim4 trim5 vcm vrefp vrefn ph1d ph1db ph2d ph2db rst rstb vdd 0 sumtrim_trim
 xcomp v2p v2n stb q qb vdd 0 sumtrim_comp
 
-* the one setting of every clocked bench: gear with the default charge tolerance and a
-* looser truncation tolerance, and short steps only at the edges (solver stops, design notes)
-.option method=gear trtol=12 itl4=100 rshunt=1e12
+* the one setting of every clocked bench: gear, with a charge tolerance small enough
+* that the step follows the charge of small devices (solver stops, design notes)
+.option method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 .save v(v1p) v(v1n) v(ph2) v(vdd)
 .tran 1n 1650n
 

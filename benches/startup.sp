@@ -4,9 +4,9 @@ sumtrim start-up from a supply ramp
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc
-* the one setting of every clocked bench: gear with the default charge tolerance and a
-* looser truncation tolerance, and short steps only at the edges (solver stops, design notes)
-.option method=gear trtol=12 itl4=100 rshunt=1e12
+* the one setting of every clocked bench: gear, with a charge tolerance small enough
+* that the step follows the charge of small devices (solver stops, design notes)
+.option method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 .save v(vcm) v(vcmi) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 + v(xdut.xint1.sump) v(xdut.xint1.summ) v(xdut.xint2.sump) v(xdut.xint2.summ)
 

@@ -4,9 +4,9 @@ sumtrim transfer, 200-cycle sinc2 mean at three DC inputs
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc
-* the one setting of every clocked bench: gear with the default charge tolerance and a
-* looser truncation tolerance, and short steps only at the edges (solver stops, design notes)
-.option interp method=gear trtol=12 itl4=100 rshunt=1e12
+* the one setting of every clocked bench: gear, with a charge tolerance small enough
+* that the step follows the charge of small devices (solver stops, design notes)
+.option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 .save v(bit)
 
 * 8 reset cycles, 40 lead-in cycles and a 200-cycle window per input

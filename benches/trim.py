@@ -111,7 +111,7 @@ def main():
 .include {ROOT}/cells/sumtrim.spice
 .param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0
 .include {ROOT}/benches/modulator.inc
-.option interp method=gear trtol=12 itl4=100 rshunt=1e12
+.option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12
 .save v(bit)
 .tran 125n {cycles * PERIOD:.6e}
 .control

@@ -448,3 +448,211 @@ accepted and 199 rejected time points and 2330 Newton iterations a cycle)
 and 3.7 s at tt (464, 175 and 2120). The CPU time of one run moves by up to a
 third with the load of the machine, while its iteration count does not, so
 the iterations are the firmer measure.
+
+Short steps only at the edges
+-----------------------------
+A charge tolerance of 1e-16 C ended the solver stops but made every step of a
+cycle short, so a cycle cost 2122 Newton iterations at tt and 2330 at slow on
+290 transistors (615,000 and 676,000 device-iterations). With the default
+tolerance a cycle costs about half, but runs stopped where a step that had
+grown since the last clock edge ran into an edge of the phases or into the
+comparator's decision. The trial setting puts time marks into the modulator
+fixture: five pulse sources, each across its own 1 kΩ resistor and connected
+to nothing else, whose corners are breakpoints a few tenths of a nanosecond
+before ph2d ends, through the decision, before ph1 starts, around the end of
+ph1, before ph1d ends and before ph2 starts. At a breakpoint ngspice restarts
+with a step of a tenth of the distance to the next one, so the step is short
+exactly where the circuit switches. The edges differ by up to 4 ns between
+corners, so each sign-off corner has its own times, picked by its supply. At
+slow the decision takes 1.5 ns, and four more marks cover it there. With the
+marks the default charge tolerance held in the trials below, and the
+truncation tolerance could be loosened from 7 to 12, since the quiet parts
+of a cycle were never where the runs stopped.
+
+This setting (gear, trtol 12, itl4 100, rshunt 1e12 and the five mark
+sources) was the first attempt. It ran the 60 trim runs of ``make trim`` on
+the circuits of commit 9778cbf (2026-12-24), and two of them stopped. One, at slow
+with seed 2, stopped in cycle 5 during RST, 40.3 ns into the cycle. A rerun of that deck
+that saved the comparator showed why. During RST the outputs of the second
+integrator sit at about 0.43 V against a VCM of 0.54 V at slow, so the NMOS
+input pair of the StrongARM is barely on, and with 10 mV between its inputs
+the latch took about 4 ns to regenerate, past the last mark of the decision
+window at 38.4 ns. A 0.97 ns step then ran into the regeneration. A second
+run stopped the same way: fast, seed 11, 41.4 ns into the first cycle, where
+both outputs of the second integrator were still at 0.17 V after power-up and
+the latch regenerated over more than 3 ns, while the steps grew to 0.5 ns and
+more after the marks before ph1.
+
+The second attempt adds eight marks 0.5 ns apart after the decision window,
+up to the start of ph1 at slow. The deck that had stopped at slow then ran
+past cycle 12 without a stop (the one at fast was not rerun), but a cycle costs 1011 Newton iterations at tt and 1058 at
+slow (48 cycles at 0.4 of full scale, 273,000 and 286,000
+device-iterations), over the 260,000 that the spectrum needs at tt. Its stop
+count was not run. So no setting has the stop count that adoption needs, and
+every clocked bench keeps gear with chgtol 1e-16. On the 270 transistors of
+the present circuit that costs 2007 Newton iterations a cycle at tt and 2227
+at slow (48 cycles at 0.1 of full scale, seven simulations sharing the
+machine), 542,000 and 601,000 device-iterations.
+
+These trials measured the settings and the circuit (``make`` is not involved:
+scratch decks of the modulator fixture at one DC input, 48 cycles after reset
+unless stated, seven or eight simulations sharing the 8 cores, 2026-12-24).
+Counts are a cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit (PSP), corner
+     - Setting
+     - Newton iterations
+     - Points accepted + rejected
+     - Stops
+   * - 290, tt
+     - chgtol 1e-16, no marks
+     - 2122
+     - 465 + 175
+     - none in 48 cycles
+   * - 290, slow
+     - chgtol 1e-16, no marks
+     - 2330
+     - 490 + 199
+     - none in 48 cycles
+   * - 290, tt
+     - default chgtol, marks before the edges
+     - 1095
+     - 232 + 58
+     - none in 48 cycles
+   * - 290, tt / slow / fast
+     - the same with marks through the decision
+     - 1133 / 1193 / 1087
+     - 258 + 51 / 271 + 52 / 240 + 54
+     - none in 48 cycles each
+   * - 290, tt
+     - marks before the edges, trtol 10 / 15
+     - 976 / 833
+     - 204 + 46 / 177 + 31
+     - none in 48 cycles each
+   * - 290, tt
+     - marks before the edges, reltol 2e-3
+     - 852
+     - 183 + 35
+     - none in 48 cycles
+   * - 290, tt
+     - marks before the edges, chgtol 1e-15
+     - 1589
+     - 349 + 105
+     - none in 48 cycles
+   * - 270, tt
+     - marks before the edges, trtol 7 / 10 / 12
+     - 1088 / 961 / 909
+     - 230 + 60 / 203 + 47 / 191 + 41
+     - trtol 10: a 250-cycle run stopped in cycle 216
+   * - 270, tt / slow / fast
+     - marks through the decision, trtol 10, eight runs of 250 cycles
+     - 1014 to 1024 / 1064 to 1074 / 961 to 966
+     - about 233 + 45 / 250 + 42 / 217 + 45
+     - none in 2000 cycles
+   * - 270, tt / slow / fast
+     - marks through the decision, trtol 12, eight runs of 250 cycles
+     - 954 to 969 / 1017 to 1025 / 918 to 932
+     - about 220 + 39 / 239 + 40 / 207 + 43
+     - none in 2000 cycles
+   * - 270, tt / slow / fast
+     - the first attempt's marks, trtol 12, at 0.4 of full scale
+     - 945 / 985 / 946
+     - 209 + 42 / 226 + 40 / 213 + 43
+     - none in 48 cycles each
+   * - 270, tt
+     - the first attempt's marks, trtol 14
+     - 867
+     - 198 + 32
+     - none in 48 cycles
+   * - 270, tt / slow
+     - chgtol 1e-16, no marks (the benches' setting)
+     - 2007 / 2227
+     - 444 + 162 / 470 + 191
+     - none in 48 cycles each
+   * - 270, tt / slow
+     - second attempt, at 0.4 of full scale
+     - 1011 / 1058
+     - 235 + 41 / 253 + 39
+     - none in 48 cycles each
+   * - 270 with half-width phase drivers, tt
+     - marks through the decision, trtol 10
+     - (stopped)
+     - 
+     - stopped in cycle 7, during RST
+
+So the first attempt cost about 255,000 device-iterations a cycle at tt and
+266,000 to 277,000 at slow, against 615,000 and 676,000 before, and it
+stopped twice in the trim runs (above).
+
+A stop inside the decision at tt
+--------------------------------
+With the strobe taken straight from the phase 1 start gate, marks only before
+the phase edges and trtol 10, a 250-cycle run at tt stopped in cycle 216,
+34.8 ns into the cycle: the strobe had risen at about 34.6 ns, and the last
+mark was at 34.2 ns, so a step that grew after it ran into the decision. The
+strobe now rises about 0.15 ns earlier than through its old two inverters,
+and at tt the decision had been covered only by the marks before ph2d ended.
+The fix is the decision window at every corner, from 0.6 ns before ph2d ends
+to 1.1 ns after it (2.1 ns at slow). Eight runs of 250 cycles then ran without
+a stop with trtol 10 and again with trtol 12.
+
+Half-width phase drivers
+------------------------
+Phase drivers at half their width cut the iterations by 5 % (900 against 944
+at tt with trtol 12), but with trtol 10 the run stopped in its seventh cycle,
+during RST. Slower phase edges widen the windows in which the switches
+conduct partly, and the marks no longer sat before the whole of each edge.
+The drivers keep their width.
+
+Fewer devices in the loop
+-------------------------
+Every transistor is evaluated at every Newton iteration, whether it switches
+or not, so three changes took 20 transistors out without changing the function of the
+circuit:
+
+- The two refresh capacitors of each CMFB see cmr in ph1 and cmo in ph2 on
+  their inner plates, so those plates are now one node with one pair of
+  switches (4 transistors fewer in each OTA).
+- The trim array had four clocked buses, but the P side's positive bus and
+  the N side's inverted-MSB bus both step from VCM to VREFN, and the other
+  two both step to VREFP. Two buses now serve both sides, with 2u/4u gates
+  for the up to 31.5 units they carry (8 transistors fewer).
+- The comparator strobe is the output of the phase 1 start gate itself,
+  which already rises only once ph2d has ended, instead of that node
+  buffered through two inverters (4 transistors fewer, and two gate
+  transitions fewer on each edge).
+
+The modulator has 270 PSP transistors. The phases bench still sees the strobe
+rise after ph2d has ended at every corner, with a strobe lead of 5.16 / 7.21 /
+4.16 ns before ph1 at tt / slow / fast, and every block row is met at the
+three corners (``signoff sim signoff/sumtrim.toml`` of the block benches,
+2026-12-24).
+
+Start-up at the fast corner
+---------------------------
+On the present circuit the start-up bench reads 17.0 mV at fast with the
+benches' setting (chgtol 1e-16) and 16.2 mV with the first attempt's setting
+(``signoff sim``, 2026-12-24), against 22.4 mV before, so the row is now met
+at fast. The shared refresh switches of the CMFB made the difference. At fast
+with the first attempt's setting, the old circuit read 21.6 mV, the new
+circuit with the old OTAs 21.6 mV, and the new circuit with the old trim
+array 16.2 mV. The likely reason, not proven here, is that one pair of
+switches instead of two injects half the charge into the CMFB node at every
+phase. The figure also moves with the solver's tolerances, as it moved by
+6 mV with abstol before, so its margin at fast is no firmer than that.
+
+Trim bench length
+-----------------
+The trim bench holds RST for 8 cycles and waits 40 more (the start-up row),
+selects its code from a 128-cycle sinc2 mean at code 32, waits 8 cycles at the
+selected code and reads the 200-cycle mean there, 385 cycles in one transient
+(393 before). In the ideal loop with the modulator's coefficients and random
+start states, a 128-cycle window reads offsets within the trim span to within
+0.93 LSB, a 96-cycle window to within 1.85 LSB and a 64-cycle window to within
+4.3 LSB (``tests/test_sinc2.py``). The selected code is then within 1.5 LSB
+(1.1 mV) of the offset. A 96-cycle window would leave the 3 mV row less than
+a millivolt of margin for the final mean's own error, so the window stays at
+128 cycles.

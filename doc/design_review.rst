@@ -5,7 +5,8 @@ Cases R1 to R9 are the findings of the design review of the plan (sumtrim
 design review, serious and minor findings), and case S1 came from reading the
 plan against the specification. Cases L1 to L5 are the findings of the review
 of the first landed circuit (sumtrim design review, review of the first landed
-circuit). Each row gives the failing case, its severity, the fix carried by
+circuit), and cases C1 to C4 those of the review of the circuits at commit
+d716fba (sumtrim design review, review of the circuits at commit d716fba). Each row gives the failing case, its severity, the fix carried by
 the design, and the test or run that covers it. Where the covering part is
 not built yet, or a run still misses, the row names the pending item.
 
@@ -119,12 +120,10 @@ not built yet, or a run still misses, the row names the pending item.
        judged.
      - serious
      - The separate long configuration is gone and the transfer bench is in
-       ``signoff/sumtrim.toml``. The spectrum bench met its row in one
-       signoff run (commit 0f8990d, 71.78 dB), but it ran 2 hours and 33
-       minutes on one core, longer than the 120 minutes after which CI
-       stops, so it is out of the configuration again and ``make demo``
-       runs it. The trim bench is written but not in it, because at about
-       4 s of CPU a cycle it needs about 33 CPU-hours.
+       ``signoff/sumtrim.toml``. The spectrum bench runs by ``make demo``
+       and the trim bench by ``make trim``, both through ``signoff sim`` of
+       a configuration outside ``signoff/``, because neither fits CI at the
+       present cost (C1, C2).
      - Row function_corners in CI. Pending rows
        ``sumtrim:spec:function_typical``, ``sumtrim:spec:offset_trimmed``
        and ``ci_time`` until the cost comes down.
@@ -135,8 +134,8 @@ not built yet, or a run still misses, the row names the pending item.
      - A 1u/2u gate across the first-stage outputs of each OTA during RST,
        the integrator outputs shorted to each other, the CMFB running through
        RST, and a replica of the second stage as the CMFB reference.
-     - Row settling at every corner (met). Row startup, met at tt and slow,
-       missed at fast (21.9 mV, pending row ``sumtrim:spec:startup``).
+     - Rows settling and startup at every corner (both met; startup at
+       fast since C4).
    * - L4
      - Unselected trim plates float, and the bridged bit's middle node has
        no DC path (it reached -0.31 V at tt in a modulator run).
@@ -146,11 +145,54 @@ not built yet, or a run still misses, the row names the pending item.
        be larger than minimum to settle within ph2 at slow (design notes,
        "Floating trim plates").
      - The settling bench, which runs at code 32 with every plate tied, at
-       every corner; the trim rows, which would show the offset, are pending
-       (``offset_trimmed``).
+       every corner, and the 60 runs of ``make trim`` (``doc/trim.rst``),
+       whose row stays pending for cost (``offset_trimmed``).
    * - L5
      - The stability decks of the two OTAs were 200-line copies.
      - minor
      - One loop deck, ``benches/stb_loop.inc``, included by two short decks
        that set the loads and instantiate the OTA.
      - Rows ota1_pm, ota1_cmfb_pm, ota2_pm and ota2_cmfb_pm.
+   * - C1
+     - The charge tolerance of 1e-16 C that ended the stops made every step
+       short: 2126 Newton iterations a cycle on 290 transistors at tt, so the
+       2096-cycle spectrum needed about two hours and could not run in CI.
+     - serious
+     - Not yet repaired. The circuit lost 20 transistors (shared CMFB
+       refresh switches and trim buses, strobe from the phase 1 start gate),
+       so the benches' setting costs 542,000 device-iterations a cycle at tt.
+       Two attempts at a cheaper setting are recorded (design notes, "Short
+       steps only at the edges"): time marks with the default charge
+       tolerance and trtol 12 cost 255,000 at tt but stopped twice in the 60
+       trim runs, both in slow decisions during start-up; more marks after
+       the decision passed the slow case at 273,000, over the target, with no
+       stop count yet.
+     - The cost table and stop counts in the README. Pending row
+       ``sumtrim:spec:function_typical`` until a setting passes its stop
+       count and the spectrum bench fits CI.
+   * - C2
+     - The trimmed-offset row needs 60 runs of the trim bench, about 23
+       CPU-hours at the old cost, which no CI run can hold.
+     - serious
+     - The trim bench is 385 cycles (a 128-cycle selection window, tested
+       for its resolution), and ``make trim`` runs the 60 runs outside CI on
+       8 workers and writes ``doc/trim.rst``.
+     - ``doc/trim.rst``. Row offset_trimmed stays pending for cost, with the
+       worst figure of that run, and blocks SIGNOFF PASS.
+   * - C3
+     - CI had no margin for a slower or busier machine: a run that shared
+       the machine missed its transfer bench's 80 minutes.
+     - serious
+     - The cost cut of C1 when it lands; so far the 20 transistors fewer.
+       No input, corner or cycle was dropped.
+     - ``.ci/run`` prints the wall time of the signoff run. The README gives
+       the longest bench and the whole run's wall time.
+   * - C4
+     - Start-up at fast missed after three attempts (37.3, 28.1, 21.9 and
+       22.4 mV) and was to stay pending until the whole specification is
+       built.
+     - minor
+     - No repair was aimed at it. With the shared CMFB refresh switches it
+       reads 17.0 mV at fast (design notes, "Start-up at the fast corner"),
+       so the row is met and no longer pending.
+     - Row startup at every corner.

@@ -25,7 +25,7 @@ def read_run(folder):
     if len(values) == len(FIGURES):
         return values, ""
     detail = (folder / "trim.log").read_text(errors="replace") if (folder / "trim.log").exists() else text
-    stop = re.search(r"(?i)timestep too small; time = (\S+)", detail)
+    stop = re.search(r"(?i)timestep too small; time = ([-+.\deE]+)", detail)
     if stop:
         return None, f"solver stop at {float(stop[1]) * 1e6:.3f} us"
     lines = [line for line in text.splitlines() if line.strip()]
@@ -47,7 +47,9 @@ def runs(build):
 
 
 def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    """The last commit that changed a circuit or a bench."""
+    paths = ["cells", "benches", "trim"]
+    result = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
 
 
@@ -69,7 +71,8 @@ def main():
         "one ngspice run for each seed and corner on the schematics. Each run selects its code from",
         "a 128-cycle sinc2 mean at code 32, applies it, and reads the offset from a 200-cycle",
         "sinc2 mean at that code. Predicted is the code-32 offset plus the trim that the netlist's",
-        "capacitors give the selected code.",
+        "capacitors give the selected code. The solver setting is the one in benches/trim.py",
+        "at that commit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -106,7 +109,7 @@ def main():
                        f"{verdict} against {ROW_LIMIT_MV:g} mV.")
     out.append("")
     if stops:
-        out.append(f"{len(stops)} runs printed no figure: "
+        out.append(f"Runs that printed no figure ({len(stops)}): "
                    + ", ".join(f"{corner} seed {seed} ({reason})" for corner, seed, reason in stops) + ".")
     else:
         out.append("Every run finished without a solver stop.")
