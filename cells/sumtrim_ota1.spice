@@ -46,16 +46,16 @@ xrepn cmr cm1 vss vss sg13_lv_nmos w=8u l=1u ng=1 ; one driver finger, a quarter
 xrepp cmr cmr vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 ; one source finger, same ratio
 
 * common-mode refresh
-* Both refresh capacitors see cmr in ph1 and cmo in ph2 on their inner plates,
-* so those plates are one node with one pair of switches.
 xrefp ap bp cap_cmim w=7u l=7u ; 74 fF, half the sense cap
-xrefm am bp cap_cmim w=7u l=7u
+xrefm am bm cap_cmim w=7u l=7u
 xs1ap ap vcm ph1 ph1b vdd vss sumtrim_tg
 xs1bp bp cmr ph1 ph1b vdd vss sumtrim_tg
 xs2ap ap outp ph2 ph2b vdd vss sumtrim_tg
 xs2bp bp cmo ph2 ph2b vdd vss sumtrim_tg
 xs1am am vcm ph1 ph1b vdd vss sumtrim_tg
+xs1bm bm cmr ph1 ph1b vdd vss sumtrim_tg
 xs2am am outm ph2 ph2b vdd vss sumtrim_tg
+xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 
 * reset
 * Short the first-stage outputs during RST so that the output reset gate carries only

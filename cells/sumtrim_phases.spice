@@ -6,13 +6,11 @@
 xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives one gate and the phase 2 start gate
 xclkp clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
-* Phase 1 start gate and comparator strobe
+* Phase 1 start gate
 * Pass the clock only while the delayed phase 2 is off. A gate with a pull-down has no
-* stacked node for a clock edge to kick beyond the rails. Its output is the strobe: it
-* rises as soon as ph2d has shut the steering gates, while the second integrator holds
-* its output, and falls with the clock.
-xg1 clk stb ph2db ph2d vdd vss sumtrim_tg wn=0.5u wp=1u    $ 15 fF of strobe and the delay resistor
-xg1off stb ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* stacked node for a clock edge to kick beyond the rails.
+xg1 clk g1 ph2db ph2d vdd vss sumtrim_tg wn=0.5u wp=1u
+xg1off g1 ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Phase 1 gap delay
 * All delays are RC stages of the kit's passives, so they move with the resistor and
@@ -20,7 +18,7 @@ xg1off stb ph2d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * The gap delays only the start of a phase and the bottom-plate delay only the end of a
 * delayed phase, and each drives its phase through two inverters. The simulator's time
 * points follow the gate transitions of a cycle, so every stage saved cuts its cost.
-xr1 stb r1 vss rppd w=0.5u l=38u b=1                        $ 40 kohm, 4 ns with 100 fF
+xr1 g1 r1 vss rppd w=0.5u l=38u b=1                        $ 40 kohm, 4 ns with 100 fF
 xc1 r1 vss cap_cmim w=8u l=8u                              $ 100 fF
 xr1off r1 clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ ends ph1 at the clock edge
 
@@ -74,5 +72,13 @@ xdng bitb dn ph2d ph2db vdd vss sumtrim_tg wn=2u wp=4u
 xdnoff dn ph2db vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xdnbn dnb dn vss vss sg13_lv_nmos w=2u l=0.13u ng=1        $ 0.1 pF
 xdnbp dnb dn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
+
+* Comparator strobe
+* Strobe with the phase 1 start gate, as soon as ph2d has shut the steering gates and while
+* the second integrator holds its output, and release it with the clock.
+xs3bn s3b g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xs3bp s3b g1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xstbn stb s3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ about 10 fF of strobe load
+xstbp stb s3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 .ends sumtrim_phases
