@@ -456,7 +456,7 @@ cycle short, so a cycle cost 2122 Newton iterations at tt and 2330 at slow on
 290 transistors (615,000 and 676,000 device-iterations). With the default
 tolerance a cycle costs about half, but runs stopped where a step that had
 grown since the last clock edge ran into an edge of the phases or into the
-comparator's decision. The trial setting puts time marks into the modulator
+comparator's decision. The trial setting put time marks into the modulator
 fixture: five pulse sources, each across its own 1 kΩ resistor and connected
 to nothing else, whose corners are breakpoints a few tenths of a nanosecond
 before ph2d ends, through the decision, before ph1 starts, around the end of
@@ -482,6 +482,14 @@ run stopped the same way: fast, seed 11, 41.4 ns into the first cycle, where
 both outputs of the second integrator were still at 0.17 V after power-up and
 the latch regenerated over more than 3 ns, while the steps grew to 0.5 ns and
 more after the marks before ph1.
+The third stop was of another kind: fast, seed 19, in cycle 80 of normal
+conversion, 34.2 ns into the cycle, between two marks 0.25 ns apart. There
+ph2d falls, the steering gates shut and the strobe rises within 0.2 ns of each
+other, and the latch had just decided. With the strobe taken straight from
+the phase 1 start gate these edges now coincide, where the old strobe came two
+inverter delays later. So short steps alone did not hold through that burst,
+and a third attempt must either space those edges apart again or step more
+finely through them.
 
 The second attempt adds eight marks 0.5 ns apart after the decision window,
 up to the start of ph1 at slow. The deck that had stopped at slow then ran
@@ -490,9 +498,11 @@ slow (48 cycles at 0.4 of full scale, 273,000 and 286,000
 device-iterations), over the 260,000 that the spectrum needs at tt. Its stop
 count was not run. So no setting has the stop count that adoption needs, and
 every clocked bench keeps gear with chgtol 1e-16. On the 270 transistors of
-the present circuit that costs 2007 Newton iterations a cycle at tt and 2227
-at slow (48 cycles at 0.1 of full scale, seven simulations sharing the
-machine), 542,000 and 601,000 device-iterations.
+the trial circuit below that costs 2007 Newton iterations a cycle at tt and
+2227 at slow (48 cycles at 0.1 of full scale, seven simulations sharing the
+machine), 542,000 and 601,000 device-iterations, but the trial circuit
+stopped with that setting (next entry but two), so the modulator keeps its
+290 transistors and 615,000 device-iterations a cycle at tt.
 
 These trials measured the settings and the circuit (``make`` is not involved:
 scratch decks of the modulator fixture at one DC input, 48 cycles after reset
@@ -592,8 +602,8 @@ A stop inside the decision at tt
 With the strobe taken straight from the phase 1 start gate, marks only before
 the phase edges and trtol 10, a 250-cycle run at tt stopped in cycle 216,
 34.8 ns into the cycle: the strobe had risen at about 34.6 ns, and the last
-mark was at 34.2 ns, so a step that grew after it ran into the decision. The
-strobe now rises about 0.15 ns earlier than through its old two inverters,
+mark was at 34.2 ns, so a step that grew after it ran into the decision. In the
+trial the strobe rises about 0.15 ns earlier than through its two inverters,
 and at tt the decision had been covered only by the marks before ph2d ended.
 The fix is the decision window at every corner, from 0.6 ns before ph2d ends
 to 1.1 ns after it (2.1 ns at slow). Eight runs of 250 cycles then ran without
@@ -610,8 +620,8 @@ The drivers keep their width.
 Fewer devices in the loop
 -------------------------
 Every transistor is evaluated at every Newton iteration, whether it switches
-or not, so three changes took 20 transistors out without changing the function of the
-circuit:
+or not, so a trial circuit (commit 9778cbf) took 20 transistors out with
+three changes that keep the function of the circuit:
 
 - The two refresh capacitors of each CMFB see cmr in ph1 and cmo in ph2 on
   their inner plates, so those plates are now one node with one pair of
@@ -625,24 +635,37 @@ circuit:
   buffered through two inverters (4 transistors fewer, and two gate
   transitions fewer on each edge).
 
-The modulator has 270 PSP transistors. The phases bench still sees the strobe
-rise after ph2d has ended at every corner, with a strobe lead of 5.16 / 7.21 /
-4.16 ns before ph1 at tt / slow / fast, and every block row is met at the
-three corners (``signoff sim signoff/sumtrim.toml`` of the block benches,
-2026-12-24).
+The trial has 270 PSP transistors. Its phases bench still saw the strobe rise
+after ph2d had ended at every corner, with a strobe lead of 5.16 / 7.21 / 4.16
+ns before ph1 at tt / slow / fast, every block row was met at the three
+corners (``signoff sim signoff/sumtrim.toml`` of the block benches), and
+every block bench met its row at the five crossings (2026-12-24). But in the
+clean-clone CI run of commit dc9d257, with chgtol 1e-16, the power bench and
+the transfer bench at tt both stopped at 411 ns, in cycle 3 during RST, 36.1
+ns into the cycle, where in the trial ph2d ends and the strobe rises together. The
+trim stop at fast with seed 19 fell at the same place in the cycle. So the
+strobe straight from the start gate is the likely cause, not proven here,
+and the modulator went back to the circuits of commit d716fba (290
+transistors). A trial with the shared CMFB switches and trim buses but the old
+strobe (274 transistors) then ran the power and transfer benches at tt
+with chgtol 1e-16 without a stop, 112 and 744 cycles, reading 0.656 mW and
+0.08 % of full scale (``signoff sim``, 2026-12-24). It was not run at slow or
+fast, and it is the natural start of the next attempt.
 
 Start-up at the fast corner
 ---------------------------
-On the present circuit the start-up bench reads 17.0 mV at fast with the
-benches' setting (chgtol 1e-16) and 16.2 mV with the first attempt's setting
-(``signoff sim``, 2026-12-24), against 22.4 mV before, so the row is now met
-at fast. The shared refresh switches of the CMFB made the difference. At fast
-with the first attempt's setting, the old circuit read 21.6 mV, the new
-circuit with the old OTAs 21.6 mV, and the new circuit with the old trim
+On the 270-transistor trial circuit the start-up bench read 17.0 mV at fast
+with chgtol 1e-16 and 16.2 mV with the first attempt's setting (``signoff
+sim``, 2026-12-24), against 22.4 mV on the present circuit, so the trial
+met the row at fast. The shared refresh switches of the CMFB made the
+difference. At fast with the first attempt's setting, the old circuit read
+21.6 mV, the trial with the old OTAs 21.6 mV, and the trial with the old trim
 array 16.2 mV. The likely reason, not proven here, is that one pair of
 switches instead of two injects half the charge into the CMFB node at every
 phase. The figure also moves with the solver's tolerances, as it moved by
-6 mV with abstol before, so its margin at fast is no firmer than that.
+6 mV with abstol before, so its margin at fast is no firmer than that. The
+row stays pending at fast until the shared switches are in a circuit that
+runs without a stop.
 
 Trim bench length
 -----------------

@@ -134,8 +134,8 @@ not built yet, or a run still misses, the row names the pending item.
      - A 1u/2u gate across the first-stage outputs of each OTA during RST,
        the integrator outputs shorted to each other, the CMFB running through
        RST, and a replica of the second stage as the CMFB reference.
-     - Rows settling and startup at every corner (both met; startup at
-       fast since C4).
+     - Row settling at every corner (met). Row startup, met at tt and slow,
+       missed at fast (22.4 mV, pending row ``sumtrim:spec:startup``).
    * - L4
      - Unselected trim plates float, and the bridged bit's middle node has
        no DC path (it reached -0.31 V at tt in a modulator run).
@@ -158,15 +158,14 @@ not built yet, or a run still misses, the row names the pending item.
        short: 2126 Newton iterations a cycle on 290 transistors at tt, so the
        2096-cycle spectrum needed about two hours and could not run in CI.
      - serious
-     - Not yet repaired. The circuit lost 20 transistors (shared CMFB
-       refresh switches and trim buses, strobe from the phase 1 start gate),
-       so the benches' setting costs 542,000 device-iterations a cycle at tt.
-       Two attempts at a cheaper setting are recorded (design notes, "Short
-       steps only at the edges"): time marks with the default charge
-       tolerance and trtol 12 cost 255,000 at tt but stopped twice in the 60
-       trim runs, both in slow decisions during start-up; more marks after
-       the decision passed the slow case at 273,000, over the target, with no
-       stop count yet.
+     - Not yet repaired; three attempts are recorded (design notes, "Short
+       steps only at the edges" and "Fewer devices in the loop"). Time marks
+       with the default charge tolerance and trtol 12 on a 270-transistor
+       trial circuit cost 255,000 device-iterations a cycle at tt but stopped
+       in 3 of the 60 trim runs. More marks after the decision passed one of
+       those cases at 273,000, over the target, with no stop count. The
+       270-transistor trial with chgtol 1e-16 (542,000) stopped at tt in CI,
+       so the circuit is that of commit d716fba (615,000).
      - The cost table and stop counts in the README. Pending row
        ``sumtrim:spec:function_typical`` until a setting passes its stop
        count and the spectrum bench fits CI.
@@ -177,14 +176,15 @@ not built yet, or a run still misses, the row names the pending item.
      - The trim bench is 385 cycles (a 128-cycle selection window, tested
        for its resolution), and ``make trim`` runs the 60 runs outside CI on
        8 workers and writes ``doc/trim.rst``.
-     - ``doc/trim.rst``. Row offset_trimmed stays pending for cost, with the
-       worst figure of that run, and blocks SIGNOFF PASS.
+     - ``doc/trim.rst``, from the trial circuit and setting of commit
+       9778cbf, with 3 of its 60 runs stopped. Row offset_trimmed stays
+       pending for cost and blocks SIGNOFF PASS.
    * - C3
      - CI had no margin for a slower or busier machine: a run that shared
        the machine missed its transfer bench's 80 minutes.
      - serious
-     - The cost cut of C1 when it lands; so far the 20 transistors fewer.
-       No input, corner or cycle was dropped.
+     - The cost cut of C1 when it lands. No input, corner or cycle was
+       dropped.
      - ``.ci/run`` prints the wall time of the signoff run. The README gives
        the longest bench and the whole run's wall time.
    * - C4
@@ -192,7 +192,7 @@ not built yet, or a run still misses, the row names the pending item.
        22.4 mV) and was to stay pending until the whole specification is
        built.
      - minor
-     - No repair was aimed at it. With the shared CMFB refresh switches it
-       reads 17.0 mV at fast (design notes, "Start-up at the fast corner"),
-       so the row is met and no longer pending.
-     - Row startup at every corner.
+     - No repair was aimed at it. The trial with shared CMFB refresh
+       switches read 17.0 mV at fast (design notes, "Start-up at the fast
+       corner"), but that trial stopped the solver, so the row stays pending.
+     - Row startup at every corner; pending row ``sumtrim:spec:startup``.

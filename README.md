@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts. Its 2096-cycle spectrum bench at tt read 71.8 dB SNDR for a -6.0 dBFS tone over its 2048-cycle window (`doc/spectrum_tt.png`) in one signoff run on a clean clone, on the phase generator before the present one, but that bench ran two and a half hours on one core (about two hours with the present one) and CI stops after two hours, so it is outside the sign-off configuration and its row stands in `signoff/pending`. The transfer bench at three DC inputs meets its row at every corner in CI. Every clocked bench is a plain ngspice deck with one integration setting (gear with a charge tolerance of 1e-16 C). Solver stops are rare but not proven gone: ngspice 45 retries a failed time step from the diverged Newton iterate, not from the accepted solution, so one diverged attempt ends a run, and every looser setting tried stops within a few hundred cycles (see `doc/design_notes.rst`). At about 3.5 s of CPU a cycle the trim row would need about 33 CPU-hours, so the trim bench is not in CI either. The start-up row misses at the fast corner (22.4 mV against 20 mV). The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints.
+The whole modulator exists at transistor level and converts. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (22.4 mV against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 615,000 device-iterations at tt, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`); its best figure is 71.8 dB SNDR for a -6 dBFS tone (`doc/spectrum_tt.png`). Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted: time marks at the phase edges with a looser setting cost less than half but stopped in 3 of 60 runs, and a trial circuit with 20 transistors fewer stopped with the present setting. The 60 runs of the trimmed-offset row ran outside CI by `make trim` on that trial circuit and setting (`doc/trim.rst`): the 57 that finished read at most 1.26 mV against 3 mV. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -51,7 +51,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 06184fb on a clean clone (2026-12-24), which ended SIGNOFF OPEN, and `doc/results.rst` is generated from that run by `doc/results_table.py`. The transistor SNDR comes from the signoff run of commit 0f8990d on a clean clone (2026-12-24), the one run that had the spectrum bench in its configuration, on the circuits before the phase generator got its one-sided delays.
+Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24), which ended SIGNOFF OPEN, and `doc/results.rst` is generated from that run by `doc/results_table.py`. The transistor SNDR comes from the signoff run of commit 0f8990d on a clean clone (2026-12-24), the one run that had the spectrum bench in its configuration, on the circuits before the present phase generator. The trimmed offset comes from `make trim` on commit 9778cbf (2026-12-24), on the 270-transistor trial circuit with the trial setting of time marks described below, neither of which is the present design.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -64,19 +64,28 @@ Every figure below is from transistor-level schematics with the kit's junction a
 | power | ≤ 1.2 mW | 0.656 mW | | | met |
 | start-up common-mode error | ≤ 20 mV | 10.7 mV | 11.8 mV | 22.4 mV | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.08 % | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | met outside CI, pending |
-| offset after trim, 20 seeds | ≤ 3 mV | no figure | | | pending, not in CI |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | met outside CI, pending for cost |
+| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV | 1.26 mV | 1.26 mV | trial circuit, 57 of 60 runs, 3 stopped; pending for cost |
 | SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
 
-The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of the run of 0f8990d. An earlier `make demo` run on the circuits of commit 3c563bf read the same 71.8 dB.
+The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of the run of 0f8990d.
 
-The project's own rows in the CI run of 06184fb, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
+The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
 
 ## CPU cost and CI time
 
-The assembled modulator (290 PSP transistors) costs 3.5 s of CPU a cycle at the slow corner, with 490 accepted and 199 rejected time points and about 2330 Newton iterations a cycle, and 3.7 s at tt with 2120 iterations (40-cycle ngspice runs of the modulator fixture `benches/modulator.inc` at a DC input of 0.1 of full scale with the clocked benches' setting, three runs sharing the 8 cores, 2026-12-24). The CPU time of a run moves by up to a third with the load of the machine, so the iteration counts are the firmer measure. Nine tenths of the time is the evaluation of the transistors, the time points follow the gate transitions of the phase generator and the comparator, and the static trim array takes about 30 % of the time (design notes, "Where the time of a cycle goes"). The phase generator with one-sided delays and two-inverter drivers cut the Newton iterations by 23 % (design notes, "One-sided delays in the phase generator"). The charge tolerance that made long runs possible roughly doubled the cost, and no looser setting is known to run long.
+Nine tenths of the simulation time is the evaluation of the transistors, every one of them at every Newton iteration, so the cost of a cycle is counted in device-iterations: PSP transistors times Newton iterations. The spectrum bench must stay under about 260,000 of them a cycle at tt for the whole signoff run to fit 75 minutes in CI. The figures below come from scratch runs of the modulator fixture at one DC input, 48 cycles after reset, with seven or eight simulations sharing the 8 cores (2026-12-24, design notes, "Short steps only at the edges").
 
-The signoff run of commit 0f8990d on a clean clone, with the spectrum bench in its configuration, took 9216 s (2 hours and 34 minutes). The spectrum bench set that time: it ran for 2 hours and 33 minutes on one core, while every other bench had finished within the first 56 minutes. CI stops after 120 minutes, so that commit could not land, and the spectrum bench left the configuration again. Without it, the CI run of commit 35f7d0c on a clean clone took 3594 s for the whole signoff run, and with the present phase generator the CI run of commit 06184fb took 2637 s (44 minutes, 2644 s for `.ci/run`), set by the transfer bench at slow (44 minutes on one core). That is 14 minutes over the 30-minute aim (pending row `ci_time`). The trials of cheaper phase generators and looser settings found no more than the quarter that the present generator saves (design notes, "The spectrum and the CI time limit"). The trim row (60 runs of 392 cycles) would need about 33 CPU-hours, so its bench is not in the configuration.
+| Circuit and setting | PSP | Newton iterations a cycle, tt / slow | Points a cycle, accepted + rejected, tt | Device-iterations a cycle, tt / slow | CPU a cycle, tt / slow | Stops |
+|---|---|---|---|---|---|---|
+| present circuit, chgtol 1e-16 (the benches' setting) | 290 | 2122 / 2330 | 465 + 175 | 615,000 / 676,000 | 3.72 / 4.22 s | none in the CI run of 5f5fd64 (power, start-up, settling and transfer benches) |
+| trial circuit, chgtol 1e-16 | 270 | 2007 / 2227 | 444 + 162 | 542,000 / 601,000 | 3.14 / 3.73 s | stopped at tt in cycle 3 of the power and transfer benches (CI run of dc9d257) |
+| first attempt: trial circuit, time marks, default chgtol, trtol 12 | 270 | 945 / 985 | 209 + 42 | 255,000 / 266,000 | 1.49 / 1.59 s | 3 in the 60 trim runs (22,031 cycles), none in 2000 screening cycles |
+| second attempt: more marks after the decision | 270 | 1011 / 1058 | 235 + 41 | 273,000 / 286,000 | 1.95 / 2.11 s | not counted |
+
+The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16 on the circuits of commit d716fba.
+
+The clean-clone CI run of commit 5f5fd64 (2026-12-24) took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. That is 20 minutes over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
 
 ## Use
 
@@ -85,11 +94,12 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off tool 
 | Command | What it does |
 |---|---|
 | `make test` | installs the Python packages, runs pytest and `signoff run` on each configuration in `signoff/` |
-| `make demo` | runs the spectrum deck at tt outside signoff (`benches/demo.py`, about two hours of one core) and draws `build/demo/spectrum_tt.png`; a solver stop ends it with an error |
+| `make demo` | runs the spectrum bench at tt through `signoff sim` of `demo/demo.toml` (about two hours of one core) and draws `build/demo/spectrum_tt.png` |
+| `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three and a half hours with the present setting; a run that stops is listed and fails the target |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), about three minutes on 8 cores |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-The trim command bench (`benches/trim.py`) is written but not in the configuration, for the cost given above. `make test` takes about 45 minutes on 8 cores.
+`make test` takes about 50 minutes on 8 cores.
 
 The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
@@ -99,4 +109,5 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results.rst`: the figures of the last recorded runs.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges.
+- `doc/trim.rst`: every run of `make trim`, generated by `doc/trim_table.py`.
 - `doc/spectrum_tt.png`: the transistor spectrum at tt, drawn by `benches/spectrum_post.py`.
