@@ -28,9 +28,10 @@ demo: setup
 	$(PYTHON) benches/demo.py
 
 # the trimmed offset over 20 seeds at three corners, outside CI, and its table
+# Write the table even when a run fails, so that a stop is listed, then fail.
 trim: setup
-	signoff sim trim/trim.toml trim -j 8 --out build/trim
-	$(PYTHON) doc/trim_table.py build/trim > doc/trim.rst
+	signoff sim trim/trim.toml trim -j 8 --out build/trim; status=$$?; \
+		$(PYTHON) doc/trim_table.py build/trim > doc/trim.rst && exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives

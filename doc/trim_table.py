@@ -3,12 +3,26 @@
 import re
 import subprocess
 import sys
+import tomllib
 from datetime import date
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "untrimmed_mv", "predicted_mv", "offset_signed_mv", "offset_mv")
-ROW_LIMIT_MV = 3.0
+
+
+def row_limit_mv():
+    """The max of row offset_trimmed in the locked limits file."""
+    specs = tomllib.loads((ROOT / "signoff" / "sumtrim.limits.toml").read_text()).get("spec", [])
+    for spec in specs:
+        if spec["name"] == "offset_trimmed":
+            return float(spec["max"])
+    raise SystemExit("trim_table: no row offset_trimmed in signoff/sumtrim.limits.toml")
+
+
+def seed_of(folder):
+    return int(folder.name.rsplit("_", 1)[1])
 
 
 def read_run(folder):
@@ -38,11 +52,11 @@ def runs(build):
         raise SystemExit(f"trim_table: no trim runs under {spec}")
     found = []
     for corner in CORNERS:
-        folders = sorted(spec.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+        folders = sorted(spec.glob(f"{corner}_sample_*"), key=seed_of)
         if not folders:
             raise SystemExit(f"trim_table: no runs at {corner} under {spec}")
         for folder in folders:
-            found.append((corner, int(folder.name.rsplit("_", 1)[1]), *read_run(folder)))
+            found.append((corner, seed_of(folder), *read_run(folder)))
     return found
 
 
@@ -100,13 +114,14 @@ def main():
         out += [f"   * - {corner}", f"     - {seed}"] + [f"     - {cell}" for cell in cells]
 
     # summary
+    limit = row_limit_mv()
     out.append("")
     for corner in CORNERS:
         if corner in worst:
             magnitude, seed = worst[corner]
-            verdict = "met" if magnitude <= ROW_LIMIT_MV else "missed"
+            verdict = "met" if magnitude <= limit else "missed"
             out.append(f"The worst trimmed offset at {corner} is {magnitude:.3f} mV (seed {seed}), "
-                       f"{verdict} against {ROW_LIMIT_MV:g} mV.")
+                       f"{verdict} against {limit:g} mV.")
     out.append("")
     if stops:
         out.append(f"Runs that printed no figure ({len(stops)}): "
