@@ -1,19 +1,38 @@
 # sumtrim
 
 PYTHON ?= python3
+# the Python with KLayout's module, for the layout's EXTBlock and its picture
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest signoff demo trim crossings clean
+.PHONY: all setup test pytest layout gds layout-png signoff demo trim crossings clean
 
 all: test
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest
+
+# the drawn first integrator: Magic draws it, signoff extract matches and extracts it, and the
+# fingers of each transistor are joined for the netlist that the benches simulate
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: gds
+	signoff extract layout/extract.toml sumtrim_int1
+	$(PYTHON) layout/merge_fingers.py build/extracted/sumtrim_int1.spice build/layout/sumtrim_int1.pex.spice
+
+gds:
+	mkdir -p build/layout && rm -f build/layout/sumtrim_int1.gds
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/sumtrim_int1.tcl < /dev/null > magic.log 2>&1; \
+		status=$$?; tail -n 5 magic.log; test $$status -eq 0 -a -s sumtrim_int1.gds
+
+# the picture of the drawn core in doc/, from the layout that make layout built
+layout-png:
+	$(PYTHON_EXE) doc/layout_png.py build/layout/sumtrim_int1.gds doc/sumtrim_int1_layout.png
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -24,12 +43,12 @@ signoff:
 	done
 
 # the spectrum bench at tt and its plot, build/demo/spectrum_tt.png
-demo: setup
+demo: setup layout
 	$(PYTHON) benches/demo.py
 
 # the trimmed offset over 20 seeds at three corners, outside CI, and its table
 # Write the table even when a run fails, so that a stop is listed, then fail.
-trim: setup
+trim: setup layout
 	signoff sim trim/trim.toml trim -j 8 --out build/trim; status=$$?; \
 		$(PYTHON) doc/trim_table.py build/trim > doc/trim.rst && exit $$status
 
@@ -37,7 +56,7 @@ trim: setup
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
 CROSSING_BENCHES := tg_ron phases comp rails stb_ota1 stb_ota2 ota1_gain settle startup
 
-crossings:
+crossings: layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 		--out build/crossings
 

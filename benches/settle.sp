@@ -1,5 +1,4 @@
 sumtrim first integrator settling after a full-scale step
-.include cells/sumtrim_int1.spice
 .include cells/sumtrim_int2.spice
 
 * supplies and references through 50 ohm with 200 pF of decoupling

@@ -1,6 +1,5 @@
 sumtrim spectrum, -6 dBFS tone at bin 5 of 2048
 .param vin_dc=0 vin_amp=0.5 vin_bin=5 cal=0 code=32 powerup=0
-.include cells/sumtrim_int1.spice
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc

@@ -24,13 +24,29 @@ FINAL_WINDOW = 200
 PERIOD = 125e-9
 
 
+def cmim_of(line):
+    """Capacitance of a cap_cmim instance line from its drawn w and l."""
+    width, length = re.search(r"(?i)\bw=([\d.]+)u", line), re.search(r"(?i)\bl=([\d.]+)u", line)
+    if not (width and length):
+        raise SystemExit(f"trim: cannot read w and l of: {line.strip()}")
+    width, length = float(width[1]), float(length[1])
+    return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+
+
 def cmim_farads(text, instance):
     """Capacitance of one cap_cmim instance from its drawn w and l."""
-    match = re.search(rf"(?im)^{instance}\s.*\bcap_cmim\b.*\bw=([\d.]+)u\s+l=([\d.]+)u", text)
+    match = re.search(rf"(?im)^{instance}\s.*\bcap_cmim\b.*$", text)
     if not match:
         raise SystemExit(f"trim: no cap_cmim instance {instance} found")
-    width, length = float(match[1]), float(match[2])
-    return 1.5e-15 * width * length + 40e-18 * 2 * (width + length)
+    return cmim_of(match[0])
+
+
+def sampling_farads(int1):
+    """Cs1 of the P side: every unit between topp and botp, schematic or extracted."""
+    units = re.findall(r"(?im)^x\S*\s+topp\s+botp\s+cap_cmim\b.*$", int1)
+    if not units:
+        raise SystemExit("trim: no sampling capacitor between topp and botp")
+    return sum(cmim_of(line) for line in units)
 
 
 def subcircuit(text, name):
@@ -42,7 +58,7 @@ def subcircuit(text, name):
 
 def bit_weights(netlist, int1):
     """Magnitude of each trim bit in units of full scale, from the netlist's capacitors."""
-    sampling = cmim_farads(int1, "xcsp")
+    sampling = sampling_farads(int1)
     array = subcircuit(netlist, "sumtrim_trim")
     weights = []
     for bit in range(6):
@@ -99,14 +115,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    weights = bit_weights(Path(netlist).read_text(), (ROOT / "cells/sumtrim_int1.spice").read_text())
+    text = Path(netlist).read_text()
+    weights = bit_weights(text, subcircuit(text, "sumtrim_int1"))
     cycles = LEAD_IN + FIRST_WINDOW + SETTLE + FINAL_WINDOW - 1
 
     # write the deck: code 32, the search, then the selected code
     deck = f"""sumtrim offset trim
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/sumtrim_int1.spice
 .include {ROOT}/cells/sumtrim_int2.spice
 .include {ROOT}/cells/sumtrim.spice
 .param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0

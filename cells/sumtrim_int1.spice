@@ -19,9 +19,16 @@ xdnp botp vrefn dn dnb vdd vss sumtrim_tg wn=4u wp=8u
 xdpn botn vrefn dp dpb vdd vss sumtrim_tg wn=4u wp=8u
 xdnn botn vrefp dn dnb vdd vss sumtrim_tg wn=4u wp=8u
 
-* sampling capacitors Cs1, 1 pF
-xcsp topp botp cap_cmim w=25.77u l=25.77u
-xcsn topn botn cap_cmim w=25.77u l=25.77u
+* sampling capacitors Cs1, 1 pF: four 250 fF units a side, top plate on the summing-side switch
+* The units of Cs1 and Ci1 share one common-centroid array with a ring of dummies (layout).
+xcsp1 topp botp cap_cmim w=12.85u l=12.85u
+xcsp2 topp botp cap_cmim w=12.85u l=12.85u
+xcsp3 topp botp cap_cmim w=12.85u l=12.85u
+xcsp4 topp botp cap_cmim w=12.85u l=12.85u
+xcsn1 topn botn cap_cmim w=12.85u l=12.85u
+xcsn2 topn botn cap_cmim w=12.85u l=12.85u
+xcsn3 topn botn cap_cmim w=12.85u l=12.85u
+xcsn4 topn botn cap_cmim w=12.85u l=12.85u
 
 * top plates, VCMI in ph1 and the summing nodes in ph2
 * The NMOS half carries the current at 0.3 V, the PMOS half cancels part of its charge.
@@ -30,21 +37,56 @@ xtvn topn vcmi ph1 ph1b vdd vss sumtrim_tg wn=3u wp=3u
 xtsp topp summ ph2 ph2b vdd vss sumtrim_tg wn=3u wp=3u
 xtsn topn sump ph2 ph2b vdd vss sumtrim_tg wn=3u wp=3u
 
-* resonator Cr, three smallest units, cross-coupled for -gr v2
+* resonator Cr, one smallest drawn unit, cross-coupled for -gr v2
 xrsp crp v2p ph1d ph1db vdd vss sumtrim_tg wn=0.5u wp=1u
 xrcp crp vcm ph2d ph2db vdd vss sumtrim_tg wn=0.5u wp=1u
 xrsn crn v2n ph1d ph1db vdd vss sumtrim_tg wn=0.5u wp=1u
 xrcn crn vcm ph2d ph2db vdd vss sumtrim_tg wn=0.5u wp=1u
-xcrp1 topn crp cap_cmim w=1.14u l=1.14u
-xcrp2 topn crp cap_cmim w=1.14u l=1.14u
-xcrp3 topn crp cap_cmim w=1.14u l=1.14u
-xcrn1 topp crn cap_cmim w=1.14u l=1.14u
-xcrn2 topp crn cap_cmim w=1.14u l=1.14u
-xcrn3 topp crn cap_cmim w=1.14u l=1.14u
+xcrp topn crp cap_cmim w=2u l=2u ; 6.3 fF, the kit generator's smallest unit
+xcrn topp crn cap_cmim w=2u l=2u
 
-* integrating capacitors Ci1, 5 pF
-xcip v1p summ cap_cmim w=57.68u l=57.68u
-xcin v1n sump cap_cmim w=57.68u l=57.68u
+* integrating capacitors Ci1, 5 pF: twenty 250 fF units a side, bottom plate (the larger
+* parasitic) on the OTA output, top plate on the summing node
+xcip1 summ v1p cap_cmim w=12.85u l=12.85u
+xcip2 summ v1p cap_cmim w=12.85u l=12.85u
+xcip3 summ v1p cap_cmim w=12.85u l=12.85u
+xcip4 summ v1p cap_cmim w=12.85u l=12.85u
+xcip5 summ v1p cap_cmim w=12.85u l=12.85u
+xcip6 summ v1p cap_cmim w=12.85u l=12.85u
+xcip7 summ v1p cap_cmim w=12.85u l=12.85u
+xcip8 summ v1p cap_cmim w=12.85u l=12.85u
+xcip9 summ v1p cap_cmim w=12.85u l=12.85u
+xcip10 summ v1p cap_cmim w=12.85u l=12.85u
+xcip11 summ v1p cap_cmim w=12.85u l=12.85u
+xcip12 summ v1p cap_cmim w=12.85u l=12.85u
+xcip13 summ v1p cap_cmim w=12.85u l=12.85u
+xcip14 summ v1p cap_cmim w=12.85u l=12.85u
+xcip15 summ v1p cap_cmim w=12.85u l=12.85u
+xcip16 summ v1p cap_cmim w=12.85u l=12.85u
+xcip17 summ v1p cap_cmim w=12.85u l=12.85u
+xcip18 summ v1p cap_cmim w=12.85u l=12.85u
+xcip19 summ v1p cap_cmim w=12.85u l=12.85u
+xcip20 summ v1p cap_cmim w=12.85u l=12.85u
+xcin1 sump v1n cap_cmim w=12.85u l=12.85u
+xcin2 sump v1n cap_cmim w=12.85u l=12.85u
+xcin3 sump v1n cap_cmim w=12.85u l=12.85u
+xcin4 sump v1n cap_cmim w=12.85u l=12.85u
+xcin5 sump v1n cap_cmim w=12.85u l=12.85u
+xcin6 sump v1n cap_cmim w=12.85u l=12.85u
+xcin7 sump v1n cap_cmim w=12.85u l=12.85u
+xcin8 sump v1n cap_cmim w=12.85u l=12.85u
+xcin9 sump v1n cap_cmim w=12.85u l=12.85u
+xcin10 sump v1n cap_cmim w=12.85u l=12.85u
+xcin11 sump v1n cap_cmim w=12.85u l=12.85u
+xcin12 sump v1n cap_cmim w=12.85u l=12.85u
+xcin13 sump v1n cap_cmim w=12.85u l=12.85u
+xcin14 sump v1n cap_cmim w=12.85u l=12.85u
+xcin15 sump v1n cap_cmim w=12.85u l=12.85u
+xcin16 sump v1n cap_cmim w=12.85u l=12.85u
+xcin17 sump v1n cap_cmim w=12.85u l=12.85u
+xcin18 sump v1n cap_cmim w=12.85u l=12.85u
+xcin19 sump v1n cap_cmim w=12.85u l=12.85u
+xcin20 sump v1n cap_cmim w=12.85u l=12.85u
 
 * reset of summing nodes and outputs
 * The outputs are shorted to each other, not tied to VCM, so that the CMFB keeps running
@@ -54,17 +96,7 @@ xrstp sump vcmi rst rstb vdd vss sumtrim_tg wn=1u wp=1u
 xrsto v1p v1n rst rstb vdd vss sumtrim_tg wn=4u wp=8u ; 2.5 pF in 60 ns at ss, 16 time constants in RST
 
 * amplifier, common-mode loop closed here
-xota sump summ v1p v1n cmfb cmfb vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss sumtrim_ota1
+xota sump summ v1p v1n cmfb cmfb vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss x1p x1m tail cmr
++ sumtrim_ota1_core
 
-* estimated wiring
-xwbp botp vss cparasitic c=25f
-xwbn botn vss cparasitic c=25f
-xwtp topp vss cparasitic c=15f
-xwtn topn vss cparasitic c=15f
-xwsp sump vss cparasitic c=15f
-xwsm summ vss cparasitic c=15f
-xwop v1p vss cparasitic c=40f
-xwon v1n vss cparasitic c=40f
-xwip insp vss cparasitic c=10f
-xwin insn vss cparasitic c=10f
 .ends sumtrim_int1

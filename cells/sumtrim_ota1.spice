@@ -2,7 +2,11 @@
 * bias diode at the top level, shared with sumtrim_ota2:
 * xbias vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 (10 uA, |Vgs| about 0.53 V at tt)
 
-.subckt sumtrim_ota1 inp inm outp outm cmo cmi vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss
+.subckt sumtrim_ota1_core inp inm outp outm cmo cmi vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss
++ x1p x1m tail cmr
+* The core is what is drawn inside the first integrator; the first-stage outputs, the tail and
+* the replica node are ports only so that the schematic view below can carry their estimated
+* wiring and the OTA's own benches can probe them.
 
 * tail
 xtail tail vbp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 ; 10x the diode, 100 uA
@@ -63,11 +67,15 @@ xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 * loop runs through RST.
 xsdiff x1p x1m rst rstb vdd vss sumtrim_tg wn=1u wp=2u
 
-* estimated wiring
+.ends sumtrim_ota1_core
+
+* schematic view for the benches of the OTA alone: the core with its estimated wiring
+.subckt sumtrim_ota1 inp inm outp outm cmo cmi vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss
+xcore inp inm outp outm cmo cmi vbp vcm rst rstb ph1 ph1b ph2 ph2b vdd vss x1p x1m tail cmr
++ sumtrim_ota1_core
 xwx1p x1p vss cparasitic c=8f
 xwx1m x1m vss cparasitic c=8f
 xwtail tail vss cparasitic c=5f
 xwcmo cmo vss cparasitic c=5f
 xwcmi cmi vss cparasitic c=5f
-
 .ends sumtrim_ota1

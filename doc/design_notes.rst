@@ -679,3 +679,124 @@ start states, a 128-cycle window reads offsets within the trim span to within
 (1.1 mV) of the offset. A 96-cycle window would leave the 3 mV row less than
 a millivolt of margin for the final mean's own error, so the window stays at
 128 cycles.
+
+Drawing the first integrator
+----------------------------
+``layout/sumtrim_int1.tcl`` places the kit's Magic device generators in two
+rows (NMOS and PMOS halves of every switch and of ota1), ota1's own
+capacitors above them, and Cs1 and Ci1 as one common-centroid array of
+250 fF units in a ring of dummies beside them. Every device reaches a Metal3
+track of its channel by a vertical stub, and a net in more than one channel
+has a Metal4 link between the rows and the array. The failures met on the
+way, each found by the kit's KLayout rules or by LVS through ``signoff run
+signoff/sumtrim_int1.toml --only drc,lvs`` (2026-12-24):
+
+- The generator's Metal2 on the gate contacts of a device with L of 0.42 µm
+  or more ends 0.15 µm from the Metal2 on its drain and source vias (M2.b,
+  89 places): it shortens those vias only for shorter gates. The gate bar
+  is now the generator's Metal1, with the project's own Via1 0.45 µm below
+  it.
+- With the guard ring at the generator's distance, the ring's implant came
+  within 0.3 µm of the gate ends (pSD.i, pSD.j). The ring is now 1 µm from
+  the device core at top and bottom (``set_y_to_guard``).
+- The rppd generator's contact bars lack Metal1 enclosure (CntB.h1) unless
+  drawn with ``bar 0``, and Magic writes rppd without EXTBlock (111/0), so
+  LVS found no resistor. The script adds EXTBlock over each resistor's
+  body and heads, grown by 0.18 µm as the kit's Magic rules define it.
+- A dummy unit's TopMetal1 tie overlapped its MIM contact by 0.7 µm, which
+  left a neck narrower than 1.64 µm (TM1.a, two places a dummy); the tie
+  now overlaps by 1.8 µm. A TopMetal2 strip that ended at the centre of its
+  1.9 µm via left the via's half narrower than 2 µm (TM2.a); strips now run
+  past their vias.
+- LVS refused the schematic: ota1's estimated wire loads are ideal
+  capacitors, which no layout can hold. ota1 is now ``sumtrim_ota1_core``,
+  drawn inside the first integrator, and ``sumtrim_ota1``, the core with its
+  estimated wiring, which the OTA's own benches keep. The first integrator
+  itself lost its estimated wiring.
+- Cr was three 1.14 µm units, below the generator's 2 µm, and is now one
+  2 µm unit (6.3 fF against 6.4 fF). Cs1 and Ci1 are now 4 and 20 units of
+  12.85 µm, each its own instance, so each keeps its own mismatch draw, and
+  Ci1 has its bottom plate on the OTA output.
+- ota1's common-mode resistors are rppd of w = 0.5 µm, l = 40 µm and b = 9,
+  which the kit's model reads as ten 40 µm segments, about 200 kΩ. A first
+  drawing made them single straight 40 µm resistors with b = 0 in the
+  schematic, a tenth of the value: the gain curve bench then read A0 = 280 /
+  318 / 247 at tt / slow / fast against 813 / 810 / 776 (``signoff sim``,
+  2026-12-24), and with that schematic the power bench at tt stopped in cycle
+  7, 35.2 ns into the cycle, during RST (``signoff sim --schematic``). Each is now ten 40 µm segments in one guard ring, joined end
+  to end by Metal2 (LVS joins resistors in series), beside the PMOS row, and
+  the schematic keeps b = 9. The joined segments carry 20 contact heads
+  where the schematic's resistor has two heads and nine bends, which the
+  kit's model puts within about 1 % of each other. Their EXTBlock, 0.12 µm
+  apart between segments, is merged (EXTB.b).
+
+The first floorplan put the links to the right of everything, beyond the
+array, and ordered the tracks alphabetically, so that v1n ran beside v1p
+and summ beside sump over 400 µm. Magic found 5.2 pF of wiring, with 185 fF
+between v1n and v1p, 163 fF between summ and sump and 110 fF between x1m and
+x1p. With the links between the rows and the array, the array's channels at
+heights where the rows have none, a 1 µm track pitch and the tracks of each
+channel ordered positive halves, then the rest, then negative halves, and
+with the shields of the next entry, Magic finds 3.9 pF of wiring, with 46 fF
+between v1n and v1p, 20 fF between summ and sump and 5 fF between x1m and
+x1p. The array's channels still put each summing node beside the other
+side's Cs1 top plate (35 fF from summ to topn and from sump to topp, which in
+ph2 are the two summing nodes) and each top plate beside its own output
+(48 fF from topp to v1p, about 1 % of Ci1): the order of those eight tracks
+follows the suffixes, not the halves of the circuit, and is the first thing
+to change in the array's wiring.
+
+Clocks coupling into the OTA
+----------------------------
+With the first floorplan's ordering of tracks, ota1's first-stage outputs ran
+beside the references and DAC controls: 21 fF from x1p to vrefp, 24 fF from
+x1m to vrefn, 5 fF from x1m to dn, and 6 fF from the loads' common-mode tap
+to dp. The start-up bench at tt then read 21.6 mV (the first integrator's
+summing nodes), against 10.6 mV for the schematic (``signoff sim``,
+2026-12-24). Moving every coupling between two signal nets to vss brought it
+to 16.2 mV; moving only those of the summing nodes, of the outputs, or of the
+CMFB nodes changed nothing; moving those of x1p, x1m, the tail, the
+common-mode tap and the nulling nodes brought it to 12.1 mV. So the clocked
+nets kicked the OTA's high-impedance nodes. These nodes (x1p, x1m, tail,
+cm1, zp, zm, cmr, cmfb) now each run between vss shields in every channel
+that they reach, and couple almost only to vss: x1p to vrefp is 2.8 fF. The
+start-up bench then read 12.6 / 11.1 / 30.0 mV at tt / slow / fast, where
+the schematic reads 10.6 mV at tt and 23.1 mV at fast: start-up at fast,
+pending since the first landed circuit, is further off with the layout.
+
+Fingers as devices
+------------------
+Magic extracts each finger as a transistor of its own: 188 transistors for
+the first integrator's 73, which would have made the modulator's 290 about
+405 and each cycle that much dearer. ``layout/merge_fingers.py`` joins the
+fingers of each transistor, and the two halves of each matched pair, back
+into one instance with ng fingers, with widths, areas and perimeters added,
+and drops the tied dummies; every capacitance stays as Magic extracted it.
+``signoff`` checks that this netlist matches the schematic and holds Magic's
+capacitance. In 48-cycle scratch runs at tt, three of them with five other
+simulations sharing the machine (2026-12-24), the schematic took 2111 Newton
+iterations and 3.82 s a cycle, and the project's netlist 2152 iterations and
+3.97 s: the drawn first integrator costs 2 % more iterations and about 4 %
+more CPU than its schematic, on the same 290 transistors. A variant that sent
+couplings under 1 fF to vss (870 of the 1250 capacitors, before the shields) took 2154 iterations
+and 4.08 s in the same batch, no cheaper within the noise of a shared
+machine, so every coupling stays.
+
+Stops on the extracted netlist
+------------------------------
+Every change of circuit moves the stops, so the count starts again on the
+extracted first integrator, with the one setting (gear, chgtol 1e-16, 2026-12-24,
+the netlist with the vss shields):
+
+- ``signoff sim`` of the power bench (112 cycles), the start-up bench (16
+  cycles) and the transfer bench (744 cycles) at tt, slow and fast;
+- a 48-cycle cost run at tt and at slow;
+- three 250-cycle runs of the modulator fixture at each corner, at DC inputs
+  between -0.4 and +0.45 of full scale, each on one core.
+
+None stopped: 1670 cycles at tt, 1670 at slow and 1622 at fast, against the
+10,000 at tt and 5,000 at slow and at fast that adoption asks. The earlier
+netlists of the same day (common-mode resistors at a tenth, before the
+shields) are not counted; one stop of the schematic with the resistors at a
+tenth is in "Drawing the first integrator".
+

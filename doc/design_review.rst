@@ -6,7 +6,10 @@ design review, serious and minor findings), and case S1 came from reading the
 plan against the specification. Cases L1 to L5 are the findings of the review
 of the first landed circuit (sumtrim design review, review of the first landed
 circuit), and cases C1 to C4 those of the review of the circuits at commit
-d716fba (sumtrim design review, review of the circuits at commit d716fba). Each row gives the failing case, its severity, the fix carried by
+d716fba (sumtrim design review, review of the circuits at commit d716fba).
+Case D1 is the finding on the drawn first integrator in the review of the
+plan for C1 to C4 (sumtrim design review, the plan for C1 to C4, reviewed
+before it was handed over). Each row gives the failing case, its severity, the fix carried by
 the design, and the test or run that covers it. Where the covering part is
 not built yet, or a run still misses, the row names the pending item.
 
@@ -165,7 +168,10 @@ not built yet, or a run still misses, the row names the pending item.
        in 3 of the 60 trim runs. More marks after the decision passed one of
        those cases at 273,000, over the target, with no stop count. The
        270-transistor trial with chgtol 1e-16 (542,000) stopped at tt in CI,
-       so the circuit is that of commit d716fba (615,000).
+       so the circuit is that of commit d716fba (615,000). With the first
+       integrator drawn and extracted, its fingers joined into one instance
+       each, the modulator keeps its 290 transistors and costs 622,000 / 675,000
+       device-iterations a cycle (design notes, "Fingers as devices").
      - The cost table and stop counts in the README. Pending row
        ``sumtrim:spec:function_typical`` until a setting passes its stop
        count and the spectrum bench fits CI.
@@ -186,7 +192,8 @@ not built yet, or a run still misses, the row names the pending item.
      - The cost cut of C1 when it lands. No input, corner or cycle was
        dropped.
      - ``.ci/run`` prints the wall time of the signoff run. The README gives
-       the longest bench and the whole run's wall time.
+       the longest bench and the whole run's wall time, and the transfer
+       bench's wall time at slow on the extracted first integrator.
    * - C4
      - Start-up at fast missed after three attempts (37.3, 28.1, 21.9 and
        22.4 mV) and was to stay pending until the whole specification is
@@ -196,3 +203,21 @@ not built yet, or a run still misses, the row names the pending item.
        switches read 17.0 mV at fast (design notes, "Start-up at the fast
        corner"), but that trial stopped the solver, so the row stays pending.
      - Row startup at every corner; pending row ``sumtrim:spec:startup``.
+   * - D1
+     - The drawn first integrator could not be swapped in: sumtrim_int1
+       instantiated sumtrim_ota1 and sumtrim_tg and every deck included it
+       by path, which signoff cannot replace with a layout.
+     - serious
+     - sumtrim_int1 is a cell of the configuration's list with its layout
+       key and the project's extracted netlist; no deck or command bench
+       includes it by path (the trim bench takes it from the netlist that
+       signoff writes). ota1 is split into ``sumtrim_ota1_core``, drawn
+       inside it, and ``sumtrim_ota1``, its schematic view with estimated
+       wiring for the OTA's own benches (design notes, "Drawing the first
+       integrator").
+     - ``signoff/sumtrim_int1.toml``: DRC, LVS against
+       ``cells/sumtrim_int1.spice``, its own settling row on the extracted
+       netlist at three corners and the planted layout fault
+       (``tests/faults/layout_centroid.patch``, caught by LVS). In
+       ``signoff/sumtrim.toml`` the power, start-up, settling and transfer
+       rows simulate the extracted netlist.

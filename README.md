@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (22.4 mV against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 615,000 device-iterations at tt, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`); its best figure is 71.8 dB SNDR for a -6 dBFS tone (`doc/spectrum_tt.png`). Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted: time marks at the phase edges with a looser setting cost less than half but stopped in 3 of 60 runs, and a trial circuit with 20 transistors fewer stopped with the present setting. The 60 runs of the trimmed-offset row ran outside CI by `make trim` on that trial circuit and setting (`doc/trim.rst`): the 57 that finished read at most 1.26 mV against 3 mV. The calibration logic, the Python model and the layout are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`). Its figure on the extracted layout is not measured yet (`make demo` has not run to its end on it); the best figure, 71.8 dB SNDR for a -6 dBFS tone, is from the schematics of commit 0f8990d, before the present phase generator (`doc/spectrum_tt.png`). Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. The 60 runs of the trimmed-offset row ran outside CI by `make trim` on a trial circuit and setting before the layout (`doc/trim.rst`): the 57 that finished read at most 1.26 mV against 3 mV. The calibration logic and the Python model are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -21,15 +21,17 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 
 | Cell | Contents |
 |---|---|
-| `cells/sumtrim_ota1.spice` | two-stage Miller OTA, PMOS input pair, rppd common-mode resistors and nulling resistors, cap_cmim Miller capacitors, switched-capacitor CMFB on the second-stage loads |
+| `cells/sumtrim_ota1.spice` | `sumtrim_ota1_core`: two-stage Miller OTA, PMOS input pair, rppd common-mode resistors and nulling resistors, cap_cmim Miller capacitors, switched-capacitor CMFB on the second-stage loads, drawn inside the first integrator; `sumtrim_ota1`: the core with its estimated wiring, for the OTA's own benches |
 | `cells/sumtrim_ota2.spice` | the same OTA at half the currents and widths |
-| `cells/sumtrim_int1.spice` | ota1, Cs1 = 1 pF, Ci1 = 5 pF, Cr = 6.4 fF, input and DAC switches, CAL input short, reset of summing nodes and outputs |
+| `cells/sumtrim_int1.spice` | ota1's core, Cs1 = 4 and Ci1 = 20 units of 250 fF a side, Cr = one 6.3 fF unit, input and DAC switches, CAL input short, reset of summing nodes and outputs; drawn |
 | `cells/sumtrim_int2.spice` | ota2, Cs2a = 0.3125 pF, Cs2b = 0.125 pF, Ci2 = 0.5 pF and their switches |
 | `cells/sumtrim_tg.spice` | transmission gate, sized per use |
 | `cells/sumtrim_phases.spice` | non-overlapping phases from one-sided RC delays of rppd and cap_cmim, delayed phases, DAC steering through pass gates, strobe from the phase 1 start gate |
 | `cells/sumtrim_comp.spice` | StrongARM latch, buffered into a ratioed set-reset latch with output buffers |
 | `cells/sumtrim_trim.spice` | 6-bit offset-binary array of 2.2 fF units, bridged bit 0, inverted MSB, unselected plates tied to VCM |
 | `cells/sumtrim.spice` | top level, bias diode and the estimated wiring of the clock tree |
+| `layout/sumtrim_int1.tcl` | the first integrator's layout: Magic device generators in two rows, ota1's capacitors and resistors, Cs1 and Ci1 in one common-centroid array with dummies, Metal3 channels and Metal4 links |
+| `layout/merge_fingers.py` | the first integrator's netlist for the benches: Magic's extraction with each transistor's fingers joined |
 
 ## Ports
 
@@ -49,57 +51,82 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 
 The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and VCM, VCMI, VREFP and VREFN through 50 Ω with 200 pF of decoupling at the pin.
 
+## Layout
+
+![The first integrator's layout](doc/sumtrim_int1_layout.png)
+
+`layout/sumtrim_int1.tcl` (one Magic Tcl script, `make layout`) draws the first integrator, 487 µm by 204 µm, from the kit's device generators: the NMOS and PMOS halves of every switch and of ota1 in two rows, ota1's Miller, sense and refresh capacitors, Cr and its common-mode resistors above them, and Cs1 and Ci1 as one common-centroid array of 48 units of 250 fF in a ring of 36 dummies beside them. Half (c, top) and half (11 - c, bottom) of the array's twelve columns hold the same capacitor, so each of the four capacitors has its centroid at the array's centre; the input pair, the stage-1 loads, the stage-2 drivers and sources are split into halves placed A B B A. Devices reach one Metal3 track a net in the channel above or below their row, nets in two channels have a Metal4 link, and ota1's high-impedance nodes run between vss shields. `doc/sumtrim_int1_layout.png` is drawn from the built layout by `doc/layout_png.py` (`make layout-png`).
+
+`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block at three corners, and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3926 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
+
+What the extraction moves, from `signoff sim` runs of each bench at each corner on the tree of this commit (2026-12-24); `doc/extraction.rst` has the same table with the nodes:
+
+| Row | Limit | schematic, tt / slow / fast | extracted, tt / slow / fast |
+|---|---|---|---|
+| settling error at 50 ns | ≤ 0.1 % | 0.0061 / 0.0097 / 0.0054 % | 0.0024 / 0.0040 / 0.0004 % |
+| start-up common-mode error | ≤ 20 mV | 10.6 / 11.9 / 23.1 mV | 12.6 / 11.1 / 30.0 mV |
+| power | ≤ 1.2 mW | 0.656 (tt) mW | 0.657 / 0.531 / 0.795 mW |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.10 % (tt) | 0.08 / 0.08 / 0.12 % |
+
+The OTAs' stability, gain-curve and offset benches simulate `sumtrim_ota1` and `sumtrim_ota2` alone, so the extraction does not move them. The drawn block's schematic differs from that of commit d716fba: Cs1 and Ci1 are units, Ci1 has its bottom plate on the OTA output, Cr is one 2 µm unit, and the first integrator has no estimated wiring (design notes, "Drawing the first integrator").
+
 ## Results
 
-Every figure below is from transistor-level schematics with the kit's junction areas and estimated wire loads; none is from the model or from a layout. The figures come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24), which ended SIGNOFF OPEN, and `doc/results.rst` is generated from that run by `doc/results_table.py`. The transistor SNDR comes from the signoff run of commit 0f8990d on a clean clone (2026-12-24), the one run that had the spectrum bench in its configuration, on the circuits before the present phase generator. The trimmed offset comes from `make trim` on commit 9778cbf (2026-12-24), on the 270-transistor trial circuit with the trial setting of time marks described below, neither of which is the present design.
+Every figure below is from transistors; none is from the model. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of this commit (2026-12-24, see Layout). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `make trim` on commit 9778cbf (2026-12-24), on a 270-transistor trial circuit with a trial setting of time marks, neither of which is the present design.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0018 % | 0.0090 % | 0.0028 % | met |
-| ota1 phase margin, differential | ≥ 60° | 78.6° | 89.8° | 68.2° | met |
-| ota1 phase margin, CMFB | ≥ 60° | 80.3° | 70.9° | 83.2° | met |
-| ota2 phase margin, differential | ≥ 60° | 85.9° | 94.4° | 79.1° | met |
-| ota2 phase margin, CMFB | ≥ 60° | 73.8° | 66.4° | 77.6° | met |
-| ota1 input offset before trim, 20 seeds | ≤ 15 mV | 2.80 mV (worst seed) | | | met |
-| power | ≤ 1.2 mW | 0.656 mW | | | met |
-| start-up common-mode error | ≤ 20 mV | 10.7 mV | 11.8 mV | 22.4 mV | missed at fast, pending |
-| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.08 % | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | met outside CI, pending for cost |
-| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV | 1.26 mV | 1.26 mV | trial circuit, 57 of 60 runs, 3 stopped; pending for cost |
-| SNDR, model | ≥ 70 dB | no figure | | | pending, model not built |
+| Row | Limit | tt | slow | fast | Netlist | Status |
+|---|---|---|---|---|---|---|
+| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0024 % | 0.0040 % | 0.0004 % | extracted | met |
+| ota1 phase margin, differential | ≥ 60° | 78.6° | 89.8° | 68.2° | schematic | met |
+| ota1 phase margin, CMFB | ≥ 60° | 80.3° | 70.9° | 83.2° | schematic | met |
+| ota2 phase margin, differential | ≥ 60° | 85.9° | 94.4° | 79.1° | schematic | met |
+| ota2 phase margin, CMFB | ≥ 60° | 73.8° | 66.4° | 77.6° | schematic | met |
+| ota1 input offset before trim, 20 seeds | ≤ 15 mV | 2.80 mV (worst seed) | | | schematic | met |
+| power | ≤ 1.2 mW | 0.657 mW | | | extracted | met |
+| start-up common-mode error | ≤ 20 mV | 12.6 mV | 11.1 mV | 30.0 mV | extracted | missed at fast, pending |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.12 % | extracted | met |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | schematic of commit 0f8990d | met outside CI, pending for cost |
+| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV | 1.26 mV | 1.26 mV | trial schematic | trial circuit, 57 of 60 runs, 3 stopped; pending for cost |
+| SNDR, model | ≥ 70 dB | no figure | | | | pending, model not built |
 
-The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of the run of 0f8990d.
+The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from the signoff run of commit 0f8990d on a clean clone (2026-12-24), the one run that had the spectrum bench in its configuration, on the circuits before the present phase generator and before the layout. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run.
 
-The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ.
+The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same bench on the same netlist as the settling row above.
 
 ## CPU cost and CI time
 
-Nine tenths of the simulation time is the evaluation of the transistors, every one of them at every Newton iteration, so the cost of a cycle is counted in device-iterations: PSP transistors times Newton iterations. The spectrum bench must stay under about 260,000 of them a cycle at tt for the whole signoff run to fit 75 minutes in CI. The figures below come from scratch runs of the modulator fixture at one DC input, 48 cycles after reset, with seven or eight simulations sharing the 8 cores (2026-12-24, design notes, "Short steps only at the edges").
+Nine tenths of the simulation time is the evaluation of the transistors, every one of them at every Newton iteration, so the cost of a cycle is counted in device-iterations: PSP transistors times Newton iterations. The spectrum bench must stay under about 260,000 of them a cycle at tt for the whole signoff run to fit 75 minutes in CI. The figures below come from scratch runs of the modulator fixture at one DC input, 48 cycles after reset, with five to nine simulations sharing the 8 cores (2026-12-24, design notes, "Short steps only at the edges" and "Fingers as devices"); CPU times from different batches are comparable only roughly.
 
 | Circuit and setting | PSP | Newton iterations a cycle, tt / slow | Points a cycle, accepted + rejected, tt | Device-iterations a cycle, tt / slow | CPU a cycle, tt / slow | Stops |
 |---|---|---|---|---|---|---|
-| present circuit, chgtol 1e-16 (the benches' setting) | 290 | 2122 / 2330 | 465 + 175 | 615,000 / 676,000 | 3.72 / 4.22 s | none in the CI run of 5f5fd64 (power, start-up, settling and transfer benches) |
+| first integrator drawn and extracted (the benches' netlist), chgtol 1e-16 | 290 | 2146 / 2328 | 480 + 174 | 622,000 / 675,000 | 4.10 / 5.62 s | none in 1670 cycles at tt, 1670 at slow and 1622 at fast, before the CI run of this commit (design notes, "Stops on the extracted netlist") |
+| first integrator's schematic of this commit, chgtol 1e-16 | 290 | 2111 / 2325 | 462 + 172 | 612,000 / 674,000 | 3.49 / 4.83 s | none in the `--schematic` runs of the settling, start-up, power and transfer benches listed in `doc/extraction.rst`; one stop at tt (power bench, cycle 7) with the common-mode resistors at a tenth of their value (design notes, "Drawing the first integrator") |
+| circuits of commit d716fba, chgtol 1e-16 | 290 | 2122 / 2330 | 465 + 175 | 615,000 / 676,000 | 3.72 / 4.22 s | none in the CI run of 5f5fd64 (power, start-up, settling and transfer benches) |
 | trial circuit, chgtol 1e-16 | 270 | 2007 / 2227 | 444 + 162 | 542,000 / 601,000 | 3.14 / 3.73 s | stopped at tt in cycle 3 of the power and transfer benches (CI run of dc9d257) |
 | first attempt: trial circuit, time marks, default chgtol, trtol 12 | 270 | 945 / 985 | 209 + 42 | 255,000 / 266,000 | 1.49 / 1.59 s | 3 in the 60 trim runs (22,031 cycles), none in 2000 screening cycles |
 | second attempt: more marks after the decision | 270 | 1011 / 1058 | 235 + 41 | 273,000 / 286,000 | 1.95 / 2.11 s | not counted |
 
-The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16 on the circuits of commit d716fba.
+The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16.
 
-The clean-clone CI run of commit 5f5fd64 (2026-12-24) took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. That is 20 minutes over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
+On the extracted first integrator the count starts again: the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner at different DC inputs ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24). That is short of the 10,000 and 5,000 that adoption and the review ask for the extracted netlist; CI adds about 900 cycles a corner, and the spectrum's 2096 cycles at tt were still running when this commit was made.
+
+The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24), so it still sets the wall time of the whole run. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
 
 ## Use
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the sign-off tool `signoff`, which this project uses but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout's Python module in `$PYTHON_EXE` and the sign-off tool `signoff`, which this project uses but does not contain. Only a last line of `SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make test` | installs the Python packages, runs pytest and `signoff run` on each configuration in `signoff/` |
+| `make test` | installs the Python packages, runs pytest, builds the layout (`make layout`) and runs `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the first integrator in Magic (`build/layout/sumtrim_int1.gds`), extracts it with `signoff extract` and writes the benches' netlist `build/layout/sumtrim_int1.pex.spice` |
+| `make layout-png` | draws `doc/sumtrim_int1_layout.png` from the built layout |
 | `make demo` | runs the spectrum bench at tt through `signoff sim` of `demo/demo.toml` (about two hours of one core) and draws `build/demo/spectrum_tt.png` |
 | `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three and a half hours with the present setting; a run that stops is listed and fails the target |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), about three minutes on 8 cores |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`make test` takes about 50 minutes on 8 cores.
+`make test` takes about an hour on 8 cores.
 
 The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
@@ -111,3 +138,5 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/crossings.rst`: the block benches at the crossings of the ranges.
 - `doc/trim.rst`: every run of `make trim`, generated by `doc/trim_table.py`.
 - `doc/spectrum_tt.png`: the transistor spectrum at tt, drawn by `benches/spectrum_post.py`.
+- `doc/extraction.rst`: what the extraction of the first integrator moves, schematic and extracted side by side.
+- `doc/sumtrim_int1_layout.png`: the first integrator's layout, drawn by `doc/layout_png.py`.
