@@ -794,7 +794,9 @@ the netlist with the vss shields):
 - three 250-cycle runs of the modulator fixture at each corner, at DC inputs
   between -0.4 and +0.45 of full scale, each on one core.
 
-None stopped: 1670 cycles at tt, 1670 at slow and 1622 at fast, against the
+None stopped: 1670 cycles at tt, 1670 at slow and 1622 at fast, and then the
+2096 cycles of ``make demo`` on commit 7eee82d at tt with its tone (74.65 dB
+SNDR), 3766 at tt in all, against the
 10,000 at tt and 5,000 at slow and at fast that adoption asks. The earlier
 netlists of the same day (common-mode resistors at a tenth, before the
 shields) are not counted; one stop of the schematic with the resistors at a

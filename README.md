@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`). Its figure on the extracted layout is not measured yet (`make demo` has not run to its end on it); the best figure, 71.8 dB SNDR for a -6 dBFS tone, is from the schematics of commit 0f8990d, before the present phase generator (`doc/spectrum_tt.png`). Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. The 60 runs of the trimmed-offset row ran outside CI by `make trim` on a trial circuit and setting before the layout (`doc/trim.rst`): the 57 that finished read at most 1.26 mV against 3 mV. The calibration logic and the Python model are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`). On the extracted layout `make demo` of commit 7eee82d read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. The 60 runs of the trimmed-offset row ran outside CI by `make trim` on a trial circuit and setting before the layout (`doc/trim.rst`): the 57 that finished read at most 1.26 mV against 3 mV. The calibration logic and the Python model are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 `layout/sumtrim_int1.tcl` (one Magic Tcl script, `make layout`) draws the first integrator, 487 µm by 204 µm, from the kit's device generators: the NMOS and PMOS halves of every switch and of ota1 in two rows, ota1's Miller, sense and refresh capacitors, Cr and its common-mode resistors above them, and Cs1 and Ci1 as one common-centroid array of 48 units of 250 fF in a ring of 36 dummies beside them. Half (c, top) and half (11 - c, bottom) of the array's twelve columns hold the same capacitor, so each of the four capacitors has its centroid at the array's centre; the input pair, the stage-1 loads, the stage-2 drivers and sources are split into halves placed A B B A. Devices reach one Metal3 track a net in the channel above or below their row, nets in two channels have a Metal4 link, and ota1's high-impedance nodes run between vss shields. `doc/sumtrim_int1_layout.png` is drawn from the built layout by `doc/layout_png.py` (`make layout-png`).
 
-`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block at three corners, and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3926 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
+`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block at three corners (met, but pending: kind analog judges it only when the bench's other blocks are drawn too), and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3926 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
 
 What the extraction moves, from `signoff sim` runs of each bench at each corner on the tree of this commit (2026-12-24); `doc/extraction.rst` has the same table with the nodes:
 
@@ -72,7 +72,7 @@ The OTAs' stability, gain-curve and offset benches simulate `sumtrim_ota1` and `
 
 ## Results
 
-Every figure below is from transistors; none is from the model. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of this commit (2026-12-24, see Layout). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `make trim` on commit 9778cbf (2026-12-24), on a 270-transistor trial circuit with a trial setting of time marks, neither of which is the present design.
+Every figure below is from transistors; none is from the model. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run read the same figures (`doc/results.rst`). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `make trim` on commit 9778cbf (2026-12-24), on a 270-transistor trial circuit with a trial setting of time marks, neither of which is the present design.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -85,11 +85,11 @@ Every figure below is from transistors; none is from the model. The netlist colu
 | power | ≤ 1.2 mW | 0.657 mW | | | extracted | met |
 | start-up common-mode error | ≤ 20 mV | 12.6 mV | 11.1 mV | 30.0 mV | extracted | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.12 % | extracted | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 71.8 dB | | | schematic of commit 0f8990d | met outside CI, pending for cost |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.6 dB | | | extracted (`make demo` of 7eee82d) | met outside CI, pending for cost |
 | offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV | 1.26 mV | 1.26 mV | trial schematic | trial circuit, 57 of 60 runs, 3 stopped; pending for cost |
 | SNDR, model | ≥ 70 dB | no figure | | | | pending, model not built |
 
-The transistor SNDR is 71.78 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from the signoff run of commit 0f8990d on a clean clone (2026-12-24), the one run that had the spectrum bench in its configuration, on the circuits before the present phase generator and before the layout. `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run.
+The transistor SNDR is 74.65 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from `make demo` on commit 7eee82d (2026-12-25, the spectrum bench through `signoff sim` at tt on the extracted first integrator, 2096 cycles, no stop, with the CI run of that commit sharing the machine for its last hour). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. The earlier figure, 71.78 dB, was from the schematics of commit 0f8990d, before the present phase generator.
 
 The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same bench on the same netlist as the settling row above.
 
@@ -108,9 +108,9 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 
 The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16.
 
-On the extracted first integrator the count starts again: the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner at different DC inputs ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24). That is short of the 10,000 and 5,000 that adoption and the review ask for the extracted netlist; CI adds about 900 cycles a corner, and the spectrum's 2096 cycles at tt were still running when this commit was made.
+On the extracted first integrator the count starts again: the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner at different DC inputs ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24). That is short of the 10,000 and 5,000 that adoption and the review ask for the extracted netlist; CI adds about 900 cycles a corner, and `make demo` of commit 7eee82d added 2096 cycles at tt without a stop, 3766 at tt in all.
 
-The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24), so it still sets the wall time of the whole run. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
+The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row is met but needs every block of its deck drawn, and which is now a pending row. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
 
 ## Use
 
@@ -126,7 +126,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), about three minutes on 8 cores |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`make test` takes about an hour on 8 cores.
+`make test` takes about 75 minutes on 8 cores.
 
 The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
