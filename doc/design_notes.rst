@@ -802,3 +802,50 @@ netlists of the same day (common-mode resistors at a tenth, before the
 shields) are not counted; one stop of the schematic with the resistors at a
 tenth is in "Drawing the first integrator".
 
+The clean-clone CI run of commit 7eee82d added 872 cycles at tt (power,
+start-up and transfer benches) and 760 at slow and at fast (start-up and
+transfer), none stopping. Then ``signoff sim`` of ``trim/trim.toml`` on
+commit 51130e3 (the same circuits, 2026-12-25, ``doc/trim.rst``) ran 30 of
+the trimmed-offset row's 60 runs, each 48 µs (384 cycles) on one core, 1650
+to 1870 s a run with eight or nine runs sharing the machine: seeds 1 to 16 at
+tt and 1 to 7 at slow and at fast. One stopped: slow, seed 7, with
+"timestep too small" at 37.781 µs, in cycle 302 of its run, 31.25 ns into
+the cycle, which is the clock's rising edge, during the 200-cycle window at
+its selected code 33; ngspice named node vcm. A rerun of that deck with the
+selection's result put in directly, every node saved from 37.7 µs on, and
+no ``interp`` (2026-12-25) ran to 48 µs without a stop, so the stop hangs on
+details that output options move, and what switched at it was not seen. In
+all, on the extracted
+netlist with chgtol 1e-16: none in 10,782 cycles at tt and 5,070 at fast,
+one in 5,036 at slow. The setting therefore misses adoption's count at slow
+as well; the benches keep it because it is the only setting that has run
+this far, and a stop still fails its row.
+
+The trial circuit's 60 runs of commit 9778cbf (first attempt above), which
+``doc/trim.rst`` held before, read at most 1.12 / 1.26 / 1.26 mV at tt /
+slow / fast in the 57 runs that finished. The 30 runs on the extracted first
+integrator read 1.12 / 1.26 / 0.70 mV in the 29 that finished.
+
+
+The drawn block's own row
+-------------------------
+The clean-clone CI run of commit 7eee82d ended SIGNOFF FAIL in
+``signoff/sumtrim_int1.toml``: its settling row read 0.0024 / 0.0040 /
+0.0004 % at tt / slow / fast, met, but its bench was ``benches/settle.sp``,
+which runs the phase generator, the second integrator, the trim array and
+the comparator around the drawn block as schematics, and kind analog judges
+a row only when every block of its deck is drawn. Cause: the row was put on
+the modulator's bench instead of one of the block alone. Fix:
+``benches/settle_int1.sp`` holds the drawn block and nothing else of the
+modulator. Its phases are ideal pulses with the 50 % points that
+``sumtrim_phases`` gives at tt with its gate loads (``signoff sim`` of a
+scratch deck at each corner, 2026-12-25; up to 4.4 ns later at slow, which
+does not move a read taken from the bench's own ph2 edge), 0.4 ns
+transitions and 150 Ω of source resistance (its final 5u and 12u inverters
+measure 130 to 223 Ω on across the corners). The second integrator's Cs2a
+and 30 fF stay on the outputs all the time, a heavier load than the
+modulator's in ph2, and 81 fF on each top plate stands for the trim array.
+``signoff sim signoff/sumtrim_int1.toml settle_int1`` read 0.0023 / 0.0028 /
+0.0002 % at tt / slow / fast (2026-12-25), against 0.0024 / 0.0040 / 0.0004 %
+with the real neighbours, and ``signoff run signoff/sumtrim_int1.toml`` then
+ended SIGNOFF PASS. The modulator's settling row keeps ``benches/settle.sp``.

@@ -182,9 +182,12 @@ not built yet, or a run still misses, the row names the pending item.
      - The trim bench is 385 cycles (a 128-cycle selection window, tested
        for its resolution), and ``make trim`` runs the 60 runs outside CI on
        8 workers and writes ``doc/trim.rst``.
-     - ``doc/trim.rst``, from the trial circuit and setting of commit
-       9778cbf, with 3 of its 60 runs stopped. Row offset_trimmed stays
-       pending for cost and blocks SIGNOFF PASS.
+     - ``doc/trim.rst``, from 30 of the 60 runs on the extracted first
+       integrator (``signoff sim`` of ``trim/trim.toml`` on commit 51130e3,
+       seeds 1 to 16 at tt and 1 to 7 at slow and fast), one of them stopped
+       (slow seed 7). The trial circuit's 60 runs of commit 9778cbf are in
+       the design notes. Row offset_trimmed stays pending for cost and
+       blocks SIGNOFF PASS.
    * - C3
      - CI had no margin for a slower or busier machine: a run that shared
        the machine missed its transfer bench's 80 minutes.
@@ -217,7 +220,8 @@ not built yet, or a run still misses, the row names the pending item.
        integrator").
      - ``signoff/sumtrim_int1.toml``: DRC, LVS against
        ``cells/sumtrim_int1.spice``, its own settling row on the extracted
-       netlist at three corners and the planted layout fault
+       block alone (``benches/settle_int1.sp``) at three corners and the
+       planted layout fault
        (``tests/faults/layout_centroid.patch``, caught by LVS). In
        ``signoff/sumtrim.toml`` the power, start-up, settling and transfer
        rows simulate the extracted netlist.

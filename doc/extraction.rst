@@ -44,12 +44,21 @@ column again.
      - 0.08 / 0.08 / 0.12 %
      - at tt the 200-cycle means move by 0.0002 of full scale or less, inside the row
 
+The drawn block's own row in ``signoff/sumtrim_int1.toml`` runs the same
+step on the extraction alone (``benches/settle_int1.sp``: ideal phases with
+the phase generator's edges, the second integrator's sampling capacitor and
+the trim array as loads) and read 0.0023 / 0.0028 / 0.0002 % (``signoff
+sim``, 2026-12-25).
+
 Not moved: the OTAs' phase margins, the first OTA's gain curve and its
 offset before trim are benches of ``sumtrim_ota1`` and ``sumtrim_ota2``
 alone, schematics with estimated wiring, which the layout does not enter.
 The first OTA's benches read 78.6 / 89.8 / 68.2 degrees differential, 80.3 /
 70.9 / 83.2 degrees common-mode and A0 = 813 / 810 / 776 on this tree, as in
-the CI run of commit 5f5fd64.
+the CI run of commit 5f5fd64. No phase margin was measured on the
+extraction: in the flat extracted netlist the loop through Ci1 cannot be
+broken for a stability probe without editing the netlist, so the settling
+of the drawn block, which the phase margin serves, stands in for it.
 
 The wiring that Magic finds, 3.9 pF in all: 46 fF between v1n and v1p, 20 fF
 between summ and sump, 5 fF between x1m and x1p, 35 fF from each summing

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`). On the extracted layout `make demo` of commit 7eee82d read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. The 60 runs of the trimmed-offset row ran outside CI by `make trim` on a trial circuit and setting before the layout (`doc/trim.rst`): the 57 that finished read at most 1.26 mV against 3 mV. The calibration logic and the Python model are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`). On the extracted layout `make demo` of commit 7eee82d read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The calibration logic and the Python model are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -57,7 +57,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 
 `layout/sumtrim_int1.tcl` (one Magic Tcl script, `make layout`) draws the first integrator, 487 µm by 204 µm, from the kit's device generators: the NMOS and PMOS halves of every switch and of ota1 in two rows, ota1's Miller, sense and refresh capacitors, Cr and its common-mode resistors above them, and Cs1 and Ci1 as one common-centroid array of 48 units of 250 fF in a ring of 36 dummies beside them. Half (c, top) and half (11 - c, bottom) of the array's twelve columns hold the same capacitor, so each of the four capacitors has its centroid at the array's centre; the input pair, the stage-1 loads, the stage-2 drivers and sources are split into halves placed A B B A. Devices reach one Metal3 track a net in the channel above or below their row, nets in two channels have a Metal4 link, and ota1's high-impedance nodes run between vss shields. `doc/sumtrim_int1_layout.png` is drawn from the built layout by `doc/layout_png.py` (`make layout-png`).
 
-`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block at three corners (met, but pending: kind analog judges it only when the bench's other blocks are drawn too), and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3926 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
+`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block alone at three corners (`benches/settle_int1.sp`: ideal phases with the phase generator's edges, the second integrator's and trim array's loads; 0.0023 / 0.0028 / 0.0002 % against 0.1 %, `signoff sim` of 2026-12-25), and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3926 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
 
 What the extraction moves, from `signoff sim` runs of each bench at each corner on the tree of this commit (2026-12-24); `doc/extraction.rst` has the same table with the nodes:
 
@@ -68,11 +68,13 @@ What the extraction moves, from `signoff sim` runs of each bench at each corner 
 | power | ≤ 1.2 mW | 0.656 (tt) mW | 0.657 / 0.531 / 0.795 mW |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.10 % (tt) | 0.08 / 0.08 / 0.12 % |
 
+The block alone (`benches/settle_int1.sp`, the drawn block's own row) reads 0.0023 / 0.0028 / 0.0002 % on the extraction (`signoff sim`, 2026-12-25), against the 0.0024 / 0.0040 / 0.0004 % above among its real neighbours.
+
 The OTAs' stability, gain-curve and offset benches simulate `sumtrim_ota1` and `sumtrim_ota2` alone, so the extraction does not move them. The drawn block's schematic differs from that of commit d716fba: Cs1 and Ci1 are units, Ci1 has its bottom plate on the OTA output, Cr is one 2 µm unit, and the first integrator has no estimated wiring (design notes, "Drawing the first integrator").
 
 ## Results
 
-Every figure below is from transistors; none is from the model. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run read the same figures (`doc/results.rst`). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `make trim` on commit 9778cbf (2026-12-24), on a 270-transistor trial circuit with a trial setting of time marks, neither of which is the present design.
+Every figure below is from transistors; none is from the model. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run read the same figures (`doc/results.rst`). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on commit 51130e3 (2026-12-25, the circuits of 7eee82d with the extracted first integrator), seeds 1 to 16 at tt and 1 to 7 at slow and fast, 30 of the row's 60 runs (`doc/trim.rst`).
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -86,12 +88,12 @@ Every figure below is from transistors; none is from the model. The netlist colu
 | start-up common-mode error | ≤ 20 mV | 12.6 mV | 11.1 mV | 30.0 mV | extracted | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.12 % | extracted | met |
 | SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.6 dB | | | extracted (`make demo` of 7eee82d) | met outside CI, pending for cost |
-| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV | 1.26 mV | 1.26 mV | trial schematic | trial circuit, 57 of 60 runs, 3 stopped; pending for cost |
+| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (16 seeds) | 1.26 mV (6 of 7 seeds) | 0.70 mV (7 seeds) | extracted | 30 of 60 runs, slow seed 7 stopped; pending for cost |
 | SNDR, model | ≥ 70 dB | no figure | | | | pending, model not built |
 
 The transistor SNDR is 74.65 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from `make demo` on commit 7eee82d (2026-12-25, the spectrum bench through `signoff sim` at tt on the extracted first integrator, 2096 cycles, no stop, with the CI run of that commit sharing the machine for its last hour). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. The earlier figure, 71.78 dB, was from the schematics of commit 0f8990d, before the present phase generator.
 
-The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same bench on the same netlist as the settling row above.
+The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same step on the same netlist alone, with ideal phases and its neighbours' loads, because kind analog judges a row only when every block of its deck is drawn; `signoff run signoff/sumtrim_int1.toml` ends SIGNOFF PASS (2026-12-25).
 
 ## CPU cost and CI time
 
@@ -99,7 +101,7 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 
 | Circuit and setting | PSP | Newton iterations a cycle, tt / slow | Points a cycle, accepted + rejected, tt | Device-iterations a cycle, tt / slow | CPU a cycle, tt / slow | Stops |
 |---|---|---|---|---|---|---|
-| first integrator drawn and extracted (the benches' netlist), chgtol 1e-16 | 290 | 2146 / 2328 | 480 + 174 | 622,000 / 675,000 | 4.10 / 5.62 s | none in 1670 cycles at tt, 1670 at slow and 1622 at fast, before the CI run of this commit (design notes, "Stops on the extracted netlist") |
+| first integrator drawn and extracted (the benches' netlist), chgtol 1e-16 | 290 | 2146 / 2328 | 480 + 174 | 622,000 / 675,000 | 4.10 / 5.62 s | none in 10,782 cycles at tt and 5,070 at fast; one in 5,036 cycles at slow, in a trim run (design notes, "Stops on the extracted netlist") |
 | first integrator's schematic of this commit, chgtol 1e-16 | 290 | 2111 / 2325 | 462 + 172 | 612,000 / 674,000 | 3.49 / 4.83 s | none in the `--schematic` runs of the settling, start-up, power and transfer benches listed in `doc/extraction.rst`; one stop at tt (power bench, cycle 7) with the common-mode resistors at a tenth of their value (design notes, "Drawing the first integrator") |
 | circuits of commit d716fba, chgtol 1e-16 | 290 | 2122 / 2330 | 465 + 175 | 615,000 / 676,000 | 3.72 / 4.22 s | none in the CI run of 5f5fd64 (power, start-up, settling and transfer benches) |
 | trial circuit, chgtol 1e-16 | 270 | 2007 / 2227 | 444 + 162 | 542,000 / 601,000 | 3.14 / 3.73 s | stopped at tt in cycle 3 of the power and transfer benches (CI run of dc9d257) |
@@ -108,9 +110,9 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 
 The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16.
 
-On the extracted first integrator the count starts again: the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner at different DC inputs ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24). That is short of the 10,000 and 5,000 that adoption and the review ask for the extracted netlist; CI adds about 900 cycles a corner, and `make demo` of commit 7eee82d added 2096 cycles at tt without a stop, 3766 at tt in all.
+On the extracted first integrator the count starts again. Before the CI run of commit 7eee82d, the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24); that CI run added 872 cycles at tt and 760 at slow and at fast, and `make demo` of that commit 2096 at tt with its tone, none stopping. Then 30 trim runs of 384 cycles (`signoff sim` of `trim/trim.toml` on commit 51130e3, 2026-12-25, `doc/trim.rst`) ran 16 at tt and 7 at slow and at fast: one stopped, slow seed 7 in cycle 302 at the clock's rising edge. In all: none in 10,782 cycles at tt and 5,070 at fast, and one in 5,036 at slow, against none in 10,000 and 5,000 that adoption asks, so chgtol 1e-16 is not adopted either; it stays the benches' setting because no other setting has run as far (design notes, "Stops on the extracted netlist").
 
-The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row is met but needs every block of its deck drawn, and which is now a pending row. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
+The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold.
 
 ## Use
 
@@ -136,7 +138,7 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results.rst`: the figures of the last recorded runs.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges.
-- `doc/trim.rst`: every run of `make trim`, generated by `doc/trim_table.py`.
+- `doc/trim.rst`: every run of the trim bench in the run folders it names (`make trim` runs all 60), generated by `doc/trim_table.py`.
 - `doc/spectrum_tt.png`: the transistor spectrum at tt, drawn by `benches/spectrum_post.py`.
 - `doc/extraction.rst`: what the extraction of the first integrator moves, schematic and extracted side by side.
 - `doc/sumtrim_int1_layout.png`: the first integrator's layout, drawn by `doc/layout_png.py`.
