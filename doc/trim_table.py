@@ -92,13 +92,18 @@ def main():
     limit, samples = row()
 
     # header
-    counts = {corner: sum(1 for run in table if run[0] == corner) for corner in CORNERS}
-    if all(count == samples for count in counts.values()):
+    seeds = {corner: [run[1] for run in table if run[0] == corner] for corner in CORNERS}
+
+    def named(found):
+        if found == list(range(1, len(found) + 1)):
+            return f"seeds 1 to {len(found)}"
+        return "seeds " + ", ".join(str(seed) for seed in found)
+
+    if all(found == list(range(1, samples + 1)) for found in seeds.values()):
         extent = f"for the row's {samples} seeds at each of {', '.join(CORNERS)}"
     else:
-        extent = ("for " + ", ".join(f"seeds 1 to {counts[c]} at {c}" if counts[c] else f"no seed at {c}"
-                                      for c in CORNERS)
-                  + f", fewer than the row's {samples} at each corner")
+        extent = ("for " + ", ".join(f"{named(seeds[c])} at {c}" for c in CORNERS)
+                  + f", against the row's {samples} at each corner")
     netlists = {run[2] for run in table}
     if netlists == {"extracted"}:
         netlist = "the first integrator's extraction and the other blocks' schematics"
