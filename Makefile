@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest layout gds layout-png signoff demo trim crossings clean
+.PHONY: all setup test pytest layout gds layout-png signoff demo spectrum trim crossings clean
 
 all: test
 
@@ -42,9 +42,13 @@ signoff:
 		echo "signoff wall time for $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 
-# the spectrum bench at tt and its plot, build/demo/spectrum_tt.png
+# the model bench at tt, slow and fast, and the worst corner's spectrum, build/demo/model_spectrum.png
 demo: setup layout
-	$(PYTHON) benches/demo.py
+	$(PYTHON) benches/demo.py model
+
+# the transistor spectrum bench at tt and its plot, build/spectrum/spectrum_tt.png
+spectrum: setup layout
+	$(PYTHON) benches/demo.py transistors
 
 # the trimmed offset over 20 seeds at three corners, outside CI, and its table
 # Write the table even when a run fails, so that a stop is listed, then fail.

@@ -53,12 +53,17 @@ integrator in ``settle`` and runs in the whole modulator in ``startup``.
 
 Results
 -------
-
-One ``make crossings`` run on the circuits with the one-sided phase
-generator (2026-12-24, 2 minutes 15 seconds on 8 cores) printed the figures
-below. An earlier run on the phase generator before it (commit 5a4f291) also
-met every row. Every locked and project row is met at every crossing, so no block was mended and no row was
-added. The two stretch rows miss here as they do at the locked corners.
+One ``make crossings`` run on commit a728d6d, which holds the drawn
+first integrator (2026-12-25, 2 minutes 8 seconds on 8 cores), printed the
+figures below. The settling, start-up and modulator-level benches simulate the
+extraction of the first integrator. Every row is met at every crossing except
+one: the start-up common-mode error reads 24.4 mV with fast transistors and
+slow passives, against 20 mV, so ``make crossings`` exits non-zero. The
+worst node there is a summing node of the second integrator, as at the fast
+corner, where the same row is already pending (30.0 mV on the extracted
+first integrator). The miss is the same fault
+as the fast corner's and waits for the same repair. The two stretch rows miss
+here as they do at the locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -72,11 +77,11 @@ added. The two stretch rows miss here as they do at the locked corners.
      - fast_mos_slow_passives
    * - settling (settle)
      - ≤ 0.1 %
-     - 0.0038 %
-     - 0.0017 %
-     - 0.0083 %
-     - 0.0047 %
-     - 0.0023 %
+     - 0.0051 %
+     - 0.00062 %
+     - 0.0056 %
+     - 0.0063 %
+     - 0.0025 %
    * - ota1 phase margin, differential (stb_ota1)
      - ≥ 60°
      - 91.2°
@@ -107,11 +112,11 @@ added. The two stretch rows miss here as they do at the locked corners.
      - 78.2°
    * - start-up common-mode error (startup)
      - ≤ 20 mV
-     - 10.2 mV
-     - 11.8 mV
-     - 10.3 mV
-     - 13.6 mV
-     - 18.0 mV
+     - 11.2 mV
+     - 14.7 mV
+     - 10.7 mV
+     - 18.3 mV
+     - 24.4 mV (missed)
    * - phase gap (phases)
      - ≥ 1.5 ns
      - 5.29 ns
@@ -169,10 +174,8 @@ added. The two stretch rows miss here as they do at the locked corners.
      - 0.44
      - 0.35
 
-The lowest figures sit where the extremes of the kit meet: the
-differential margin of ota1 at fast and hot on low supply, the CMFB margins
-with slow transistors and fast passives, and the start-up error with fast
-transistors and slow passives. The A0 of ota1 falls to 649 hot on low supply,
-below its 776 at the fast corner, so the gain sweep of the model has to cover
-that value. The start-up error at the fast corner (22.4 mV, pending) is
-larger than at any crossing.
+The lowest figures sit where the extremes of the kit meet: the differential
+margin of ota1 at fast and hot on low supply, the CMFB margins with slow
+transistors and fast passives, and the start-up error with fast transistors
+and slow passives. The A0 of ota1 falls to 649 hot on low supply, so the
+model's gain sweep (``doc/gain_sweep.rst``) covers that value.
