@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest layout gds layout-png signoff demo spectrum trim crossings clean
+.PHONY: all setup test pytest layout gds layout-png signoff demo model-docs spectrum trim crossings clean
 
 all: test
 
@@ -45,6 +45,12 @@ signoff:
 # the model bench at tt, slow and fast, and the worst corner's spectrum, build/demo/model_spectrum.png
 demo: setup layout
 	$(PYTHON) benches/demo.py model
+
+# the closed-form HD3 against the model, and the model's gain sweep around the worst run of make demo
+model-docs: demo
+	$(PYTHON) doc/distortion_table.py build/demo/spec/model
+	$(PYTHON) doc/gain_sweep.py build/demo/worst_params.json
+	cp build/demo/model_spectrum.png doc/model_spectrum.png
 
 # the transistor spectrum bench at tt and its plot, build/spectrum/spectrum_tt.png
 spectrum: setup layout

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -55,10 +56,12 @@ def model(folder):
         results.append((result.sndr_db, str(corner), bits, result))
     _, corner, bits, result = min(results, key=lambda entry: entry[0])
 
-    # draw it
+    # draw it, and keep its parameters for the gain sweep
     target = folder / "model_spectrum.png"
     plot(bits, result, OSR, target)
-    print(f"demo: worst run {corner}, wrote {target}")
+    params = folder / "worst_params.json"
+    shutil.copyfile(folder / "spec" / "model" / corner / "blocks" / "params.json", params)
+    print(f"demo: worst run {corner}, wrote {target} and {params}")
 
 
 def transistors(folder):
