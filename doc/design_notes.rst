@@ -849,3 +849,74 @@ modulator's in ph2, and 81 fF on each top plate stands for the trim array.
 0.0002 % at tt / slow / fast (2026-12-25), against 0.0024 / 0.0040 / 0.0004 %
 with the real neighbours, and ``signoff run signoff/sumtrim_int1.toml`` then
 ended SIGNOFF PASS. The modulator's settling row keeps ``benches/settle.sp``.
+
+
+The closed form's integrator swing
+----------------------------------
+The closed-form third harmonic (Modeling Harmonic Distortion by the Effect of
+Finite and Nonlinear DC-Gain of the Op-Amp for Switched-Capacitor Sigma-Delta
+Modulators, chapter 4), evaluated at the tone's own frequency, reads -37.3 to
+-32.1 dBc at every corner and sample of ``make demo`` on commit a6d55e5, where
+the model's own noise-off run reads -123.6 to -118.5 dBc. Its rise at ten times
+q2 is about 1.5 dB against the model's 21 to 27 dB. Cause: its equation 4.14
+takes the first integrator's output as that of an open integrator fed by the
+tone, a1 A_in / (2 sin(omega T / 2)) = 7.4 V at 12 kHz, so the q4 term
+dominates. In the loop the first integrator carries x(n) - x(n-2), 0.141 V of
+tone in the model's run. Fix: none in the design. The prediction is kept as a
+listed miss (``doc/distortion.rst``, pending rows ``hd3_prediction`` and
+``hd3_slope``), and the gain sweep (``doc/gain_sweep.rst``) judges ota1's gain
+from the model's own spectrum instead.
+
+Block runs for the model
+------------------------
+The first step run of ota1 for its slew rate held the input and common-mode
+nodes with 1e9 H chokes, as the AC decks do, and ngspice stopped near 1e-14 s
+in three of five mismatch samples. Cause: in a transient the choke's branch
+equation scales with L over the step, which the solver cannot balance at the
+first steps. Fix: the step deck holds those nodes with 1 GΩ resistors, and
+only the AC and DC decks keep the chokes. The .noise run of ota1 failed with
+the KLU solver, so its deck selects the Sparse solver.
+
+Each block run is its own ngspice deck under the run's header, so every deck
+draws its own mismatch at the run's ``.option seed``. The blocks get a valid
+draw at each sample, but not the draw that the same devices get inside a
+modulator deck, so a model sample and a transistor sample of the same number
+are not the same circuit.
+
+The model's settling
+--------------------
+The model settles ota1 with one pole at the loop's unity-gain frequency (58
+to 70 MHz), about 20 time constants in the 53 ns of ph2, so its settling term
+lies 233 to 262 dB below the signal. The transistor settling bench reads
+0.0024 % of a full-scale step at tt, which is slower than one pole predicts.
+Cause: the transistor loop has a slow tail (the CMFB and the second stage's
+doublet) that a one-pole model leaves out. Fix: none yet. The term is printed
+as the model rates it and is not used to judge settling, which stays on the
+transistor row.
+
+Planted fault in the model's path
+---------------------------------
+A halved Miller capacitor raises GBW and cannot lower the model's SNDR, and
+the first integrator's schematic does not reach a deck, so the model's fault
+is Cs2b drawn at twice its area in ``cells/sumtrim_int2.spice``
+(``tests/faults/int2_cs2b.patch``). In the trial (``signoff run
+signoff/sumtrim.toml --only faults`` on the tree of commit a6d55e5, stopped
+once the model runs of the fault and of the clean tree had finished,
+2026-12-25) the fault read 66.3 to 69.5 dB over the 15 runs of the sndr row,
+every one below 70 dB, against 71.4 to 74.7 dB without it.
+
+The demo's runs
+---------------
+The first ``make demo`` on the model expected one run a corner, but ``signoff
+sim`` runs the sndr row's five mismatch samples at each corner. Fix:
+``benches/demo.py`` takes every run, names a corner that has none, and draws
+the worst run's spectrum.
+
+Start-up at fast transistors and slow passives
+----------------------------------------------
+``make crossings`` on commit a728d6d (2026-12-25) reads the start-up
+common-mode error at 24.4 mV with fast transistors and slow passives, against
+20 mV, at a summing node of the second integrator, as at the fast corner. The
+crossings record of 2026-12-24 (18.0 mV, every row met) was from the first
+integrator's schematic. Cause and fix are those of the fast corner (Start-up
+at the fast corner), which stays pending.

@@ -236,3 +236,16 @@ def test_nominal_file_loads_with_its_sources(nominal):
         print(f"param {line}")
     assert nominal["a0_1"] == 813.0 and nominal.unit("a0_1") == "V/V"
     assert nominal.source("temp_k") == "test case written by hand, not from a run"
+
+
+# trim sign of the README: raising TRIM raises the mean of BIT
+@pytest.mark.parametrize("code", [24, 33, 40, 63])
+def test_raising_trim_raises_the_mean_of_bit(nominal, code):
+    cycles = 32768
+    centre = simulate(nominal, np.zeros(cycles), code=32, noise=False)
+    moved = simulate(nominal, np.zeros(cycles), code=code, noise=False)
+    shift = float(np.mean(moved.bits[LEAD_IN:]) - np.mean(centre.bits[LEAD_IN:]))
+    expected = moved.trim - centre.trim
+    print(f"code {code}: mean of BIT moves {shift:+.5f} FS, trim {expected:+.5f} FS")
+    assert math.copysign(1, shift) == math.copysign(1, code - 32)
+    assert abs(shift - expected) <= 0.2 * abs(expected) + 2 / cycles
