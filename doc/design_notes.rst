@@ -907,8 +907,8 @@ every one below 70 dB, against 71.4 to 74.7 dB without it.
 
 The demo's runs
 ---------------
-The first ``make demo`` on the model expected one run a corner, but ``signoff
-sim`` runs the sndr row's five mismatch samples at each corner. Fix:
+As first written, ``benches/demo.py`` expected one model run a corner, but
+``signoff sim`` runs the sndr row's five mismatch samples at each corner. Fix:
 ``benches/demo.py`` takes every run, names a corner that has none, and draws
 the worst run's spectrum.
 
