@@ -9,7 +9,8 @@ circuit), and cases C1 to C4 those of the review of the circuits at commit
 d716fba (sumtrim design review, review of the circuits at commit d716fba).
 Case D1 is the finding on the drawn first integrator in the review of the
 plan for C1 to C4 (sumtrim design review, the plan for C1 to C4, reviewed
-before it was handed over). Each row gives the failing case, its severity, the fix carried by
+before it was handed over), and cases E1 to E5 those of the review of the
+drawn first integrator (sumtrim design review, review of commit a728d6d). Each row gives the failing case, its severity, the fix carried by
 the design, and the test or run that covers it. Where the covering part is
 not built yet, or a run still misses, the row names the pending item.
 
@@ -30,8 +31,10 @@ not built yet, or a run still misses, the row names the pending item.
      - Full scale 0.7 V differential, int1 scaled to 0.2 (Ci1 = 5 pF), int2
        to Cs2a = 0.3125 pF, Cs2b = 0.125 pF, Ci2 = 0.5 pF; OTA noise, HD3 and
        settling budgeted separately.
-     - Row sndr of the model at every corner with five samples. The model is
-       not built yet (pending row ``sumtrim:spec:sndr``).
+     - Row sndr of the model bench (``benches/model.py``) at every corner
+       with five samples, its kT/C and OTA-noise terms printed from their own
+       injected sequences; ``tests/test_model.py`` checks kT/C against
+       temperature and capacitance.
    * - R2
      - The trim row alone is about 26,000 full-modulator cycles, which does not
        fit the 30-minute aim of CI at 0.5 s a cycle.
@@ -91,7 +94,10 @@ not built yet, or a run still misses, the row names the pending item.
      - minor
      - Integrators clipped at the measured swing, the gain curve held flat
        beyond its range, DC inputs at -0.4, 0 and +0.4 of full scale.
-     - The model and row agreement are not built yet (pending).
+     - ``tests/test_model.py`` (recovery from a 1.5 FS burst, the curve held
+       flat beyond its span), the model's refusal of a curve that reaches zero
+       inside its span (``doc/gain_sweep.rst``), and row agreement at -0.4, 0
+       and +0.4 of full scale (``benches/agree.py``).
    * - S1
      - Nothing tied the sign of the trim array to the calibration rule. With
        the array reversed and +10 mV of offset, a bench that picks its own
@@ -102,7 +108,9 @@ not built yet, or a run still misses, the row names the pending item.
        trim bench applies the calibration rule with that fixed sign and takes
        only capacitor magnitudes from the netlist, so a reversed array ends
        far from zero in its transistor run.
-     - Row offset_trimmed, 20 seeds at every corner.
+     - Row offset_trimmed, 20 seeds at every corner; the model's trim has
+       the same sign (``tests/test_model.py``, raising TRIM raises the mean
+       of BIT).
    * - L1
      - Delay stages of L = 3.5 and 4 µm gates switched rail to rail left
        nodes of the phase generator from -0.8 V to +5.4 V, and ngspice
@@ -225,3 +233,44 @@ not built yet, or a run still misses, the row names the pending item.
        (``tests/faults/layout_centroid.patch``, caught by LVS). In
        ``signoff/sumtrim.toml`` the power, start-up, settling and transfer
        rows simulate the extracted netlist.
+   * - E1
+     - The trimmed-offset row's code is the trim bench's rule, not the
+       calibration logic's choice, and the two can be two codes apart.
+     - serious
+     - The calibration bench around the model prints both codes, and a
+       co-simulation of sumtrim_cal with the transistors runs outside CI.
+     - Not built yet: pending rows ``sumtrim_cal`` and
+       ``sumtrim:spec:calibration_code``.
+   * - E2
+     - A new user's first run, ``make demo``, took about two hours of one
+       core before anything was drawn.
+     - serious
+     - ``make demo`` runs the model bench at tt, slow and fast with five
+       samples each through ``signoff sim`` of ``demo/demo.toml`` and draws
+       the worst run's spectrum. The transistor spectrum moved to ``make
+       spectrum``.
+     - ``make demo`` (timed in the README's table of commands).
+   * - E3
+     - The agreement bench could become CI's longest run.
+     - minor
+     - Its transistor half is one ngspice run of the transfer bench's 744
+       cycles with the benches' one clocked setting, and a stop fails it.
+     - Row agreement; the signoff wall time that ``.ci/run`` prints (pending
+       row ``ci_time``).
+   * - E4
+     - What a stop is, for the next attempt at a cheaper cycle.
+     - minor
+     - No change here. The setting stays chgtol 1e-16 until a cheaper one
+       runs the cycle counts without a stop.
+     - Pending rows ``sumtrim:spec:function_typical`` and
+       ``sumtrim:spec:offset_trimmed``.
+   * - E5
+     - The crossings record described the first integrator's schematic and
+       read every row met, while the extraction misses start-up at fast
+       transistors and slow passives (24.4 mV).
+     - minor
+     - ``doc/crossings.rst`` is rewritten from a ``make crossings`` run on
+       the drawn first integrator and lists the miss beside the one at the
+       fast corner.
+     - ``make crossings`` (``doc/crossings.rst``); pending row
+       ``sumtrim:spec:startup``.

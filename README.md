@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make demo`). On the extracted layout `make demo` of commit 7eee82d read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The calibration logic and the Python model are not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic is not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -72,9 +72,34 @@ The block alone (`benches/settle_int1.sp`, the drawn block's own row) reads 0.00
 
 The OTAs' stability, gain-curve and offset benches simulate `sumtrim_ota1` and `sumtrim_ota2` alone, so the extraction does not move them. The drawn block's schematic differs from that of commit d716fba: Cs1 and Ci1 are units, Ci1 has its bottom plate on the OTA output, Cr is one 2 µm unit, and the first integrator has no estimated wiring (design notes, "Drawing the first integrator").
 
+## Model
+
+`sumtrim/model.py` runs the loop one clock cycle at a time in units of full scale. The comparator decides on the held v2 with its offset, the second integrator steps by (Cs2a v1 - Cs2b y) / Ci2 through ota2's finite gain, and the first integrator's step is solved by charge conservation on its summing node with ota1's gain curve A(Vo) = A0 (1 - q2 Vo² - q4 Vo⁴), held flat beyond the span it was fitted over. The step then settles for t_int with ota1's slew rate and one pole at β GBW, and each integrator clips at the swing its block run shows. kT/C of every capacitor that leaves the first summing node, ota1's white and flicker noise, the mismatch of both sides and the trim array (bits 0 to 4 add, the inverted MSB subtracts when clear) enter at the input. Each term's in-band power is rated from its own injected sequence. A 16384-cycle run takes under a second.
+
+The model bench (`benches/model.py`) makes its own block runs (`benches/blockruns.py`) through the run's header and netlist, so each corner and mismatch sample has its own parameters, and prints every parameter with its source. The noise figures are estimates, because ngspice has no periodic noise analysis.
+
+| Parameter | Block run |
+|---|---|
+| Cs1, Ci1, Cr, the trim bits, Cs2a, Cs2b, Ci2 | AC admittance at 1 MHz of each cap_cmim group copied from the netlist the decks simulate (the extracted first integrator, `cells/sumtrim_int2.spice`, the trim array), under the run's header |
+| Cp1 | AC into the summing nodes of the drawn first integrator in ph1, less Ci1 |
+| A0, q2, q4, span, swing of ota1 | DC sweep of `sumtrim_ota1` with a loop that steps its output, fitted over ±0.4 V |
+| A0 and swing of ota2 | DC sweep of `sumtrim_ota2` |
+| GBW | ph2 loop of `sumtrim_ota1` with the integrator's measured loads (`benches/stb_loop.inc`), divided by the model's β |
+| slew rate | 2 V differential step on Cs1 with Ci1 and the measured loads |
+| t_int | phase generator alone, from DP rising to PH2 falling |
+| ota1 noise | `.noise` of `sumtrim_ota1`, white plus flicker fitted over 10 Hz to 10 MHz |
+| comparator offset | bisection over 16 single strobes of `sumtrim_comp` |
+| full scale, trim swing, temperature | operating point of the fixture's references, and the header |
+
+The terms below the signal at -6 dBFS over the five samples of each corner (`make demo` of commit 4fb06a0): kT/C 83.4 to 84.5 / 84.9 to 86.0 / 82.2 to 83.3 dB at tt / slow / fast, ota1 noise 81.3 to 82.4 / 82.2 to 83.3 / 80.7 to 81.8 dB, gain 110.5 to 113.1 dB, settling above 230 dB and no clipping. The noise-off loop reads 74.1 dB, so quantization noise sets the SNDR, as the architecture's budget expects. The settling term is far smaller than the transistor settling row shows, because one pole leaves out the loop's slow tail (design notes, "The model's settling").
+
+`doc/distortion.rst` puts the closed-form third harmonic (Modeling Harmonic Distortion by the Effect of Finite and Nonlinear DC-Gain of the Op-Amp for Switched-Capacitor Sigma-Delta Modulators, chapter 4) beside the model's own noise-off run of 2^17 cycles. Every prediction misses by about 85 dB and is listed (pending rows `hd3_prediction` and `hd3_slope`), because the closed form takes the swing of an open integrator. `doc/gain_sweep.rst` sweeps A0 and q2 of the worst run: the SNDR falls 1 dB at A0 = 11 and HD3 stays under -88 dBc from A0 = 18, so ota1's fitted A0 of 799 is enough by a factor of about 44.
+
+![The model's spectrum at the worst run](doc/model_spectrum.png)
+
 ## Results
 
-Every figure below is from transistors; none is from the model. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and that of commit 1575937 read the same figures (`doc/results.rst`). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on commit 51130e3 (2026-12-25, the circuits of 7eee82d with the extracted first integrator), seeds 1 to 16 at tt and 1 to 7 at slow and fast, 30 of the row's 60 runs (`doc/trim.rst`).
+Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and that of commit 1575937 read the same figures (`doc/results.rst`). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on commit 51130e3 (2026-12-25, the circuits of 7eee82d with the extracted first integrator), seeds 1 to 16 at tt and 1 to 7 at slow and fast, 30 of the row's 60 runs (`doc/trim.rst`).
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -87,11 +112,11 @@ Every figure below is from transistors; none is from the model. The netlist colu
 | power | ≤ 1.2 mW | 0.657 mW | | | extracted | met |
 | start-up common-mode error | ≤ 20 mV | 12.6 mV | 11.1 mV | 30.0 mV | extracted | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.12 % | extracted | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.6 dB | | | extracted (`make demo` of 7eee82d) | met outside CI, pending for cost |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.6 dB | | | extracted (spectrum bench, `make demo` of 7eee82d) | met outside CI, pending for cost |
 | offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (16 seeds) | 1.26 mV (6 of 7 seeds) | 0.70 mV (7 seeds) | extracted | 30 of 60 runs, slow seed 7 stopped; pending for cost |
-| SNDR, model | ≥ 70 dB | no figure | | | | pending, model not built |
+| SNDR, model, worst of 5 samples | ≥ 70 dB | 71.35 dB | 71.59 dB | 71.62 dB | model fed by block runs on the extracted first integrator (`make demo` of 4fb06a0) | met; the 76 dB stretch is missed (best run 74.67 dB) |
 
-The transistor SNDR is 74.65 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from `make demo` on commit 7eee82d (2026-12-25, the spectrum bench through `signoff sim` at tt on the extracted first integrator, 2096 cycles, no stop, with the CI run of that commit sharing the machine for its last hour). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. The earlier figure, 71.78 dB, was from the schematics of commit 0f8990d, before the present phase generator.
+The transistor SNDR is 74.65 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from `make demo` on commit 7eee82d, which then ran the spectrum bench (2026-12-25, the spectrum bench through `signoff sim` at tt on the extracted first integrator, 2096 cycles, no stop, with the CI run of that commit sharing the machine for its last hour). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. The earlier figure, 71.78 dB, was from the schematics of commit 0f8990d, before the present phase generator.
 
 The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same step on the same netlist alone, with ideal phases and its neighbours' loads, because kind analog judges a row only when every block of its deck is drawn; `signoff run signoff/sumtrim_int1.toml` ends SIGNOFF PASS (2026-12-25).
 
@@ -123,14 +148,16 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make test` | installs the Python packages, runs pytest, builds the layout (`make layout`) and runs `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the first integrator in Magic (`build/layout/sumtrim_int1.gds`), extracts it with `signoff extract` and writes the benches' netlist `build/layout/sumtrim_int1.pex.spice` |
 | `make layout-png` | draws `doc/sumtrim_int1_layout.png` from the built layout |
-| `make demo` | runs the spectrum bench at tt through `signoff sim` of `demo/demo.toml` (about two hours of one core) and draws `build/demo/spectrum_tt.png` |
+| `make demo` | runs the model bench at tt, slow and fast with five samples each through `signoff sim` of `demo/demo.toml` and draws the worst run's spectrum, `build/demo/model_spectrum.png`: 47 s on 8 cores once the layout is built (2026-12-25) |
+| `make model-docs` | runs `make demo`, then writes `doc/distortion.rst`, `doc/gain_sweep.rst` and `doc/model_spectrum.png` from its runs: 108 s on 8 cores (2026-12-25) |
+| `make spectrum` | runs the transistor spectrum bench at tt through `signoff sim` of `spectrum/spectrum.toml` (about two hours of one core) and draws `build/spectrum/spectrum_tt.png` |
 | `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three and a half hours with the present setting; a run that stops is listed and fails the target |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), about three minutes on 8 cores |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 2 minutes 8 seconds on 8 cores (2026-12-25); it exits non-zero while start-up misses at fast transistors and slow passives |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
 `make test` takes about 75 minutes on 8 cores.
 
-The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
+The model and the measurement code are in `sumtrim/` (the model, the closed-form distortion, bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
 ## Documents
 
@@ -138,6 +165,9 @@ The measurement code is in `sumtrim/` (bitstream reading, SNDR, sinc2 mean, gain
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/results.rst`: the figures of the last recorded runs.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges.
+- `doc/distortion.rst`: the closed-form third harmonic against the model, generated by `doc/distortion_table.py`.
+- `doc/gain_sweep.rst` and `doc/gain_sweep.png`: the model's SNDR and HD3 against A0 and q2, generated by `doc/gain_sweep.py`.
+- `doc/model_spectrum.png`: the model's spectrum at the worst run of `make demo`, drawn by `benches/demo.py`.
 - `doc/trim.rst`: every run of the trim bench in the run folders it names (`make trim` runs all 60), generated by `doc/trim_table.py`.
 - `doc/spectrum_tt.png`: the transistor spectrum at tt, drawn by `benches/spectrum_post.py`.
 - `doc/extraction.rst`: what the extraction of the first integrator moves, schematic and extracted side by side.
