@@ -9,11 +9,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from sumtrim.distortion import (  # noqa: E402
     AMPLITUDE_DBFS, CLOCK_HZ, COUNT_MARGIN_DB, NEIGHBOURS, POINTS, SLOPE_SCALES, TONE_BIN,
     TOLERANCE_DB, closed_form_of, compare_hd3, rise_verdict, slope_check)
 from sumtrim.model import ModelError, Parameters  # noqa: E402
+from rst import list_table  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 CASES = ROOT / "tests" / "cases"
@@ -63,14 +65,6 @@ def commit():
                              capture_output=True, text=True)
     text = head.stdout.strip() or "unknown"
     return text + (" with uncommitted changes in sumtrim/" if changed.stdout.strip() else "")
-
-
-def table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}" for cell in row[1:]]
-    return out + [""]
 
 
 def dbc(value):
@@ -168,7 +162,7 @@ def main():
                      f"{params['q2_1']:.4g}", f"{params['q4_1']:.4g}", dbc(comparison.closed_form_dbc),
                      dbc(comparison.model_dbc), f"{comparison.margin_db:.1f}",
                      "yes" if comparison.counted else "no", dbc(comparison.linear_dbc), comparison.verdict])
-    out += table(["Corner", "Set", "A0", "q2 (1/V^2)", "q4 (1/V^4)", "Closed form (dBc)",
+    out += list_table(["Corner", "Set", "A0", "q2 (1/V^2)", "q4 (1/V^4)", "Closed form (dBc)",
                   "Model (dBc)", "Margin (dB)", "Counted", "Linear (dBc)", "Verdict"], rows)
 
     # slope
@@ -192,7 +186,7 @@ def main():
                 "" if point is base else f"{point.closed_form_dbc - base.closed_form_dbc:+.1f}",
                 "" if point is base or model is None or base.model is None else f"{model.dbc - base.model.dbc:+.1f}",
                 "" if point is base else rise_verdict(base, point)])
-    out += table(["Corner", "q2 scale", "q2 (1/V^2)", "Closed form (dBc)", "Closed form, q4 = 0 (dBc)",
+    out += list_table(["Corner", "q2 scale", "q2 (1/V^2)", "Closed form (dBc)", "Closed form, q4 = 0 (dBc)",
                   "Model (dBc)", "Margin (dB)", "Closed-form rise (dB)", "Model rise (dB)", "Verdict"], rows)
 
     # misses

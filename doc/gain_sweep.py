@@ -12,9 +12,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc"))
 
 from sumtrim.distortion import AMPLITUDE_DBFS, CLOCK_HZ, POINTS, TONE_BIN, model_hd3  # noqa: E402
 from sumtrim.model import IDEAL, LEAD_IN, ModelError, Parameters, sndr_run  # noqa: E402
+from rst import list_table  # noqa: E402
 
 A0_VALUES = (10, 20, 30, 50, 70, 100, 150, 200, 300, 500, 1e3, 2e3, 5e3, 1e4, 2e4, 5e4, 1e5)
 Q2_SCALES = (0.1, 0.2, 0.5, 1, 2, 2.5, 5, 10, 30)
@@ -45,14 +47,6 @@ def relative(path):
 
 def paragraph(*sentences):
     return textwrap.fill(" ".join(sentences), WIDTH).splitlines() + [""]
-
-
-def table(header, rows):
-    out = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        out.append(f"   * - {row[0]}")
-        out += [f"     - {cell}" for cell in row[1:]]
-    return out + [""]
 
 
 def point(params, label):
@@ -206,7 +200,7 @@ def main():
         "The file gives ota1 these values.")
     rows = [[name, f"{base[name]:g} {base.unit(name)}", base.source(name)]
             for name in ("a0_1", "q2_1", "q4_1", "span_1", "swing_1", "temp_k")]
-    out += table(["Parameter", "Value", "Source"], rows)
+    out += list_table(["Parameter", "Value", "Source"], rows)
 
     # describe the method
     out += ["Method", "------", ""]
@@ -278,7 +272,7 @@ def main():
         mark = " (file)" if a0 == fitted_a0 else (" (infinite)" if a0 == IDEAL["a0_1"] else "")
         rows.append([f"{a0:g}{mark}", f"{result['sndr']:.2f}", f"{result['low']:.2f}", f"{result['high']:.2f}",
                      f"{result['sndr'] - reference['sndr']:+.2f}", f"{result['gain_term']:.1f}", hd3_cell(result)])
-    out += table(["A0 (V/V)", "SNDR mean (dB)", "SNDR lowest (dB)", "SNDR highest (dB)",
+    out += list_table(["A0 (V/V)", "SNDR mean (dB)", "SNDR lowest (dB)", "SNDR highest (dB)",
                   "Against infinite gain (dB)", "Gain term (dB)", "HD3 (dBc)"], rows)
 
     # tabulate q2
@@ -286,7 +280,7 @@ def main():
     out += paragraph(f"A0 = {fitted_a0:g} and q4 = {fitted_q4:g} 1/V^4 at every point.")
     rows = [[f"{scale:g}", f"{fitted_q2 * scale:.4g}", f"{result['sndr']:.2f}", f"{result['low']:.2f}",
              f"{result['high']:.2f}", f"{result['gain_term']:.1f}", hd3_cell(result)] for scale, result in accepted]
-    out += table(["q2 scale", "q2 (1/V^2)", "SNDR mean (dB)", "SNDR lowest (dB)", "SNDR highest (dB)",
+    out += list_table(["q2 scale", "q2 (1/V^2)", "SNDR mean (dB)", "SNDR lowest (dB)", "SNDR highest (dB)",
                   "Gain term (dB)", "HD3 (dBc)"], rows)
     if refused:
         out += paragraph("The model refused these scales of q2.")
