@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest layout gds layout-png signoff demo model-docs spectrum trim crossings clean
+.PHONY: all setup test pytest layout gds layout-png signoff demo model-docs spectrum trim cosim crossings clean
 
 all: test
 
@@ -61,6 +61,22 @@ spectrum: setup layout
 trim: setup layout
 	signoff sim trim/trim.toml trim -j 8 --out build/trim; status=$$?; \
 		$(PYTHON) doc/trim_table.py build/trim > doc/trim.rst && exit $$status
+
+# the calibration logic in Icarus on the transistor modulator through d_cosim, outside CI, and its
+# table; each corner's worst seed in the trim table runs on one core, the corners side by side
+# Write the table even when a run fails, so that a stop is listed, then fail.
+COSIM_CORNERS := tt slow fast
+
+cosim: setup layout
+	for corner in $(COSIM_CORNERS); do \
+		samples=$$($(PYTHON) benches/cosim.py --samples $$corner) || exit 1; \
+		signoff sim cosim/cosim.toml cosim --corner $$corner --samples $$samples -j 1 \
+			--out build/cosim_$$corner > build/cosim_$$corner.log 2>&1 & \
+		runs="$$runs $$!"; \
+	done; \
+	status=0; for run in $$runs; do wait $$run || status=1; done; \
+	tail -n 3 $(COSIM_CORNERS:%=build/cosim_%.log); \
+	$(PYTHON) doc/cosim_table.py $(COSIM_CORNERS:%=build/cosim_%) > doc/cosim.rst && exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives
