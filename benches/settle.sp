@@ -65,6 +65,10 @@ meas tran t0 when v(ph2)=$&vhalf rise=1 td=1050n
 let t50 = t0 + 50n
 let tend = t0 + 500n
 let v1d = v(v1p) - v(v1n)
+* keep the waveform for the datasheet's settling plot
+set wr_singlescale
+set wr_vecnames
+wrdata settle_wave.txt v1d v(ph2)
 meas tran v0 find v1d at=$&t0
 meas tran v50 find v1d at=$&t50
 meas tran vend find v1d at=$&tend

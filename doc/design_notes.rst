@@ -920,3 +920,50 @@ common-mode error at 24.4 mV with fast transistors and slow passives, against
 crossings record of 2026-12-24 (18.0 mV, every row met) was from the first
 integrator's schematic. Cause and fix are those of the fast corner (Start-up
 at the fast corner), which stays pending.
+
+The code below the nearest
+--------------------------
+The calibration logic clears a trial bit when the step's sinc2 mean is
+positive, so it settles on the code just below the offset rather than the
+nearest one. In the first ``cal`` bench run (``signoff sim`` of the logic's
+first cut, 2026-12-25) it landed one code under the best code at 4 of 11
+offsets, exactly at the row's 1 LSB limit. Cause: the successive-approximation
+rule decides the sign of the residue, which leaves up to one LSB of one sign.
+Fix: none in this design. The row is met at its limit, and the trimmed offset
+after such a code is at most one LSB (0.77 mV), inside the 3 mV row.
+
+The logic in d_cosim
+--------------------
+In the first co-simulation deck d_cosim drove every output of the logic low
+until the logic first changed it, so the operating point saw RST low and code
+0. Fix: the wrapper ``cosim/sumtrim_cal_cosim.sv`` inverts RST, CAL and
+TRIM[5] and the node list inverts them back, so the operating point sees RST
+and CAL high and code 32. With one XSPICE instance in the deck ngspice also
+tightens the truncation tolerance from 7 to 1, which cost 3,906 Newton
+iterations a cycle against 2,142 (360-cycle trial at tt, 2026-12-25). Fix:
+``set xtrtol=7`` in the deck, back to 2,125, and the bench fails if ngspice
+reports the change.
+
+``signoff sim`` runs seeds 1 to N and cannot run one seed alone, so the worst
+seed of the trim table at tt (seed 8) first meant eight full runs of about two
+hours. Fix: ``benches/cosim.py`` simulates only the worst seed of its corner
+and prints a line for each other seed, which it leaves out, and ``make cosim``
+runs the three corners side by side on one core each.
+
+Clock tree of the calibration logic
+-----------------------------------
+With 100 µm between clock buffers the root buffer of the routed logic drove
+16 sinks, over the kit's limit of 8. Fix: clusters of 8 and 50 µm between
+buffers in ``flow/config.mk``. The worst setup slack (19.1 ns at slow) is the
+reset input's 20 ns bound into the reset synchroniser; the clocked paths have
+about 91 ns.
+
+Settling read at one point
+--------------------------
+The settling row reads the first integrator's error at one instant, 50 ns
+after the start of ph2. The waveform of the settling bench at tt (a copy of
+the deck that wrote it, 2026-12-25) shows that this instant falls where the
+ringing crosses zero: around it the error's envelope is about 0.005 %, and
+about 0.01 % near 40 ns, against 0.0024 % read at 50 ns. Both are far inside
+0.1 %, so the design is unchanged, and the datasheet plots the waveform
+(``doc/datasheet_settle.png``) so that the envelope can be read.

@@ -61,8 +61,10 @@ not built yet, or a run still misses, the row names the pending item.
      - serious
      - Triangle weights over N cycles built as S2(N) - 2·S2(N/2) from two
        running integrators cleared at the start of each step.
-     - ``tests/test_sinc2.py`` against an explicit triangle. The logic bench
-       and row calibration_code are not built yet (pending).
+     - ``tests/test_sinc2.py`` against an explicit triangle; row
+       calibration_code (the ``cal`` bench, which also replays every step's
+       decision from the sinc2 mean of the bits it saw); the planted fault
+       ``tests/faults/cal_boxcar.patch`` (the step mean as a boxcar).
    * - R5
      - At 60° of phase margin a 0.1 % settle takes 8.35/ωu, which left about
        2 ns of the 50 ns budget.
@@ -239,8 +241,10 @@ not built yet, or a run still misses, the row names the pending item.
      - serious
      - The calibration bench around the model prints both codes, and a
        co-simulation of sumtrim_cal with the transistors runs outside CI.
-     - Not built yet: pending rows ``sumtrim_cal`` and
-       ``sumtrim:spec:calibration_code``.
+     - The ``cal`` bench prints the rule's code beside the logic's for each
+       offset (one code apart at most in the CI run); ``make cosim``
+       (``doc/cosim.rst``) runs the logic on the transistors for the worst
+       seed of the trim table at each corner.
    * - E2
      - A new user's first run, ``make demo``, took about two hours of one
        core before anything was drawn.

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic is not built. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -50,6 +50,22 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 | BIT | output | bitstream, 1 when the input is positive |
 
 The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and VCM, VCMI, VREFP and VREFN through 50 Ω with 200 pF of decoupling at the pin.
+
+## Calibration logic
+
+`rtl/sumtrim_cal.sv` is synthesisable SystemVerilog clocked by CLK. After reset it holds RST for 8 cycles, keeps CAL high, waits 64 cycles and starts at code 32. It then decides one bit a step from the MSB down. Each step waits 16 cycles, then forms the sinc2 mean of 256 bitstream cycles as S2(256) - 2·S2(128) from two running integrators cleared at the start of the step, and clears the trial bit when the mean is positive, because raising TRIM raises the mean of BIT. After the sixth step CAL falls, TRIM is held and DONE rises, 1704 cycles after the reset's release. Clearing on a positive mean settles on the code just below the offset, so the chosen code can be one below the nearest code.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | input | CLK of the modulator |
+| rst_n | input | low resets the logic at once; the release passes a two-flop synchroniser |
+| bit_in | input | BIT, sampled on every rising edge of clk |
+| rst_mod | output | drives RST |
+| cal | output | drives CAL, high from reset until done |
+| trim[5:0] | output | drives TRIM, 32 in reset and the selected code once done |
+| done | output | high once trim holds the selected code |
+
+The `cal` bench runs the logic in Icarus through cocotb around the model, fed by its own block runs at tt, for 11 input offsets from -23.9 to +24.7 mV, and prints beside each the best code and the code that the trim bench's rule selects. The `reset` bench counts unknown outputs after reset. `flow/flow.py` runs the kit's OpenROAD flow at 8 MHz with a 5 % derate and times the routed block at the kit's slow and fast digital corners (`doc/sumtrim_cal_routed.png`). `make cosim` runs the logic itself in Icarus through ngspice's d_cosim on the transistor modulator with the extracted first integrator, for the worst seed of the trim table at each corner (`doc/cosim.rst`).
 
 ## Layout
 
@@ -99,7 +115,7 @@ The terms below the signal at -6 dBFS over the five samples of each corner (`mak
 
 ## Results
 
-Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and that of commit 1575937 read the same figures (`doc/results.rst`). The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/results.rst` is generated by `doc/results_table.py` from a run's values and says which. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on commit 51130e3 (2026-12-25, the circuits of 7eee82d with the extracted first integrator), seeds 1 to 16 at tt and 1 to 7 at slow and fast, 30 of the row's 60 runs (`doc/trim.rst`).
+Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and those of commits 1575937 and a96bcb8 read the same figures. The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on commit 51130e3 (2026-12-25, the circuits of 7eee82d with the extracted first integrator), seeds 1 to 16 at tt and 1 to 7 at slow and fast, 30 of the row's 60 runs (`doc/trim.rst`).
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -164,7 +180,7 @@ The model and the measurement code are in `sumtrim/` (the model, the closed-form
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each case.
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
-- `doc/results.rst`: the figures of the last recorded runs.
+- `doc/datasheet.rst`: ports, operating range, every row at every corner with its source and run, the pending items and plots (`doc/datasheet_*.png`), generated by `doc/datasheet.py`.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges.
 - `doc/distortion.rst`: the closed-form third harmonic against the model, generated by `doc/distortion_table.py`.
 - `doc/gain_sweep.rst` and `doc/gain_sweep.png`: the model's SNDR and HD3 against A0 and q2, generated by `doc/gain_sweep.py`.
