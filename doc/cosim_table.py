@@ -1,6 +1,5 @@
 """Co-simulation table: every run of the cosim bench from a signoff sim of cosim/cosim.toml."""
 
-import re
 import subprocess
 import sys
 import tomllib
@@ -10,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
 
-from rst import list_table  # noqa: E402
+from rst import list_table, read_figures  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "rule_code", "offset_signed_mv", "offset_mv", "done_us", "s_per_cycle")
@@ -27,24 +26,10 @@ def limit():
 
 def read_run(folder):
     """The figures of one run and where its rule's code came from, or the reason it printed none."""
-    log = folder / "command.log"
-    if not log.exists():
-        return None, "no command.log"
-    text = log.read_text(errors="replace")
-    values = {}
-    for name in FIGURES:
-        match = re.search(rf"(?m)^{name} = (\S+)$", text)
-        if match:
-            values[name] = float(match[1])
-    if len(values) == len(FIGURES):
+    values, reason, text = read_figures(folder, FIGURES, "cosim.log")
+    if values is not None:
         values["rule_from"] = "this run" if "rule from this run's code-32 window" in text else "trim table"
-        return values, ""
-    detail = (folder / "cosim.log").read_text(errors="replace") if (folder / "cosim.log").exists() else text
-    stop = re.search(r"(?i)timestep too small; time = ([-+.\deE]+)", detail)
-    if stop:
-        return None, f"solver stop at {float(stop[1]) * 1e6:.3f} us"
-    lines = [line for line in text.splitlines() if line.strip()]
-    return None, lines[-1] if lines else "empty command.log"
+    return values, reason
 
 
 def runs(builds):

@@ -1,6 +1,5 @@
 """Trim table: every run of the trim bench from a signoff sim of trim/trim.toml."""
 
-import re
 import subprocess
 import sys
 import tomllib
@@ -8,6 +7,10 @@ from datetime import date
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+from rst import read_figures  # noqa: E402
+
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "untrimmed_mv", "predicted_mv", "offset_signed_mv", "offset_mv")
 
@@ -27,23 +30,8 @@ def seed_of(folder):
 
 def read_run(folder):
     """The figures of one run, or the reason it printed none."""
-    log = folder / "command.log"
-    if not log.exists():
-        return None, "no command.log"
-    text = log.read_text(errors="replace")
-    values = {}
-    for name in FIGURES:
-        match = re.search(rf"(?m)^{name} = (\S+)$", text)
-        if match:
-            values[name] = float(match[1])
-    if len(values) == len(FIGURES):
-        return values, ""
-    detail = (folder / "trim.log").read_text(errors="replace") if (folder / "trim.log").exists() else text
-    stop = re.search(r"(?i)timestep too small; time = ([-+.\deE]+)", detail)
-    if stop:
-        return None, f"solver stop at {float(stop[1]) * 1e6:.3f} us"
-    lines = [line for line in text.splitlines() if line.strip()]
-    return None, lines[-1] if lines else "empty command.log"
+    values, reason, _ = read_figures(folder, FIGURES, "trim.log")
+    return values, reason
 
 
 def netlist_of(folder):
