@@ -132,6 +132,10 @@ Every figure below is from transistors except the model's SNDR. The netlist colu
 | offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (16 seeds) | 1.26 mV (6 of 7 seeds) | 0.70 mV (7 seeds) | extracted | 30 of 60 runs, slow seed 7 stopped; pending for cost |
 | model against transistors, 200-cycle sinc2 mean at -0.4, 0, +0.4 FS | ≤ 0.5 % FS | 0.060 % | | | model fed by block runs; extracted first integrator (CI run of a96bcb8) | met |
 | SNDR, model, worst of 5 samples | ≥ 70 dB | 71.35 dB | 71.59 dB | 71.62 dB | model fed by block runs on the extracted first integrator (`make demo` of 4fb06a0) | met; the 76 dB stretch is missed (best run 74.67 dB) |
+| calibration code against the best code, 11 offsets | ≤ 1 LSB | 1 LSB | | | logic in Icarus around the model (CI run of 038b695) | met, at the limit |
+| time from reset to the final code | ≤ 500 µs | 213.19 µs | | | logic in Icarus around the model (CI run of 038b695) | met |
+| unknown outputs after reset | 0 | 0 | | | logic in Icarus (CI run of 038b695) | met |
+| routing violations; setup and hold slack, slow and fast, 5 % derate | 0; ≥ 0 ns | 0; 19.12 / 0.338 ns slow, 19.64 / 0.111 ns fast | | | OpenROAD flow (CI run of 038b695) | met |
 
 The transistor SNDR is 74.65 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from `make demo` on commit 7eee82d, which then ran the spectrum bench (2026-12-25, the spectrum bench through `signoff sim` at tt on the extracted first integrator, 2096 cycles, no stop, with the CI run of that commit sharing the machine for its last hour). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. The earlier figure, 71.78 dB, was from the schematics of commit 0f8990d, before the present phase generator.
 
@@ -154,7 +158,7 @@ The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles 
 
 On the extracted first integrator the count starts again. Before the CI run of commit 7eee82d, the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24); that CI run added 872 cycles at tt and 760 at slow and at fast, and `make demo` of that commit 2096 at tt with its tone, none stopping. Then 30 trim runs of 384 cycles (`signoff sim` of `trim/trim.toml` on commit 51130e3, 2026-12-25, `doc/trim.rst`) ran 16 at tt and 7 at slow and at fast: one stopped, slow seed 7 in cycle 302 at the clock's rising edge. In all: none in 10,782 cycles at tt and 5,070 at fast, and one in 5,036 at slow, against none in 10,000 and 5,000 that adoption asks, so chgtol 1e-16 is not adopted either; it stays the benches' setting because no other setting has run as far (design notes, "Stops on the extracted netlist").
 
-The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). The clean-clone CI run of commit 1575937 (2026-12-25), with nothing else on the machine, took 2687 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN; the transfer bench 2681 s at slow, 2430 s at tt and 2311 s at fast), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2712 s for `.ci/run`. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold. The clean-clone CI run of commit a96bcb8 (2026-12-25), the first with the model and agreement benches, took 2796 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2826 s for `.ci/run`, with one to four scratch simulations of other work sharing the machine. The transfer bench at slow set it (2668 s). The agreement bench took 2438 s at tt, 19 s of block runs and one transistor run of 744 cycles without a stop, and each of the model bench's 15 runs took 15 to 20 s. The whole run is about 190 core-minutes, so a machine with two cores would need about 95 minutes, over CI's 75 (pending row `ci_time`).
+The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). The clean-clone CI run of commit 1575937 (2026-12-25), with nothing else on the machine, took 2687 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN; the transfer bench 2681 s at slow, 2430 s at tt and 2311 s at fast), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2712 s for `.ci/run`. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold. The clean-clone CI run of commit 038b695 (2026-12-25), the first with the calibration logic's benches and flow, took 2907 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, every row met but those pending), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2937 s for `.ci/run`, with the three `make cosim` runs sharing the machine throughout; the flow bench took about 3.5 minutes and the `cal` and `reset` benches under a minute. The clean-clone CI run of commit a96bcb8 (2026-12-25), the first with the model and agreement benches, took 2796 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2826 s for `.ci/run`, with one to four scratch simulations of other work sharing the machine. The transfer bench at slow set it (2668 s). The agreement bench took 2438 s at tt, 19 s of block runs and one transistor run of 744 cycles without a stop, and each of the model bench's 15 runs took 15 to 20 s. The whole run is about 190 core-minutes, so a machine with two cores would need about 95 minutes, over CI's 75 (pending row `ci_time`).
 
 ## Use
 
