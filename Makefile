@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest layout gds layout-png signoff demo model-docs spectrum trim cosim crossings clean
+.PHONY: all setup test pytest layout gds layout-png flow-png signoff demo model-docs spectrum trim cosim crossings clean
 
 all: test
 
@@ -41,6 +41,11 @@ signoff:
 		signoff run $$config || exit 1; \
 		echo "signoff wall time for $$config: $$(( $$(date +%s) - start )) s"; \
 	done
+
+# the calibration logic through the OpenROAD flow into build/flow, and its picture in doc/
+flow-png:
+	$(PYTHON) flow/flow.py
+	$(PYTHON_EXE) flow/routed_png.py build/flow/results/ihp-sg13g2/sumtrim_cal/base/6_final.gds doc/sumtrim_cal_routed.png
 
 # the model bench at tt, slow and fast, and the worst corner's spectrum, build/demo/model_spectrum.png
 demo: setup layout
