@@ -73,6 +73,7 @@ trim: setup layout
 COSIM_CORNERS := tt slow fast
 
 cosim: setup layout
+	tree=$$(git describe --always --dirty); \
 	for corner in $(COSIM_CORNERS); do \
 		samples=$$($(PYTHON) benches/cosim.py --samples $$corner) || exit 1; \
 		signoff sim cosim/cosim.toml cosim --corner $$corner --samples $$samples -j 1 \
@@ -81,7 +82,7 @@ cosim: setup layout
 	done; \
 	status=0; for run in $$runs; do wait $$run || status=1; done; \
 	tail -n 3 $(COSIM_CORNERS:%=build/cosim_%.log); \
-	$(PYTHON) doc/cosim_table.py $(COSIM_CORNERS:%=build/cosim_%) > doc/cosim.rst && exit $$status
+	$(PYTHON) doc/cosim_table.py --commit $$tree $(COSIM_CORNERS:%=build/cosim_%) > doc/cosim.rst && exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.rst)
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_low,slow_mos_fast_passives,fast_mos_slow_passives

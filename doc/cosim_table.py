@@ -64,9 +64,13 @@ def commit():
 
 
 def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: cosim_table.py BUILD_FOLDER [BUILD_FOLDER ...]")
-    table = runs([Path(arg) for arg in sys.argv[1:]])
+    arguments = sys.argv[1:]
+    tree = None
+    if len(arguments) >= 2 and arguments[0] == "--commit":
+        tree, arguments = arguments[1], arguments[2:]
+    if not arguments:
+        raise SystemExit("usage: cosim_table.py [--commit TREE] BUILD_FOLDER [BUILD_FOLDER ...]")
+    table = runs([Path(arg) for arg in arguments])
     print(f"cosim_table: {len(table)} runs", file=sys.stderr)
     maximum = limit()
 
@@ -92,10 +96,10 @@ def main():
         title,
         "=" * len(title),
         "",
-        f"The co-simulation bench ran {len(table)} times at commit {commit()} on {date.today().isoformat()},",
+        f"The co-simulation bench ran {len(table)} times at commit {tree or commit()} on {date.today().isoformat()},",
         f"for {extent}, one ngspice run for each seed and corner on the first integrator's",
         "extraction and the other blocks' schematics, with sumtrim_cal running in Icarus",
-        f"through d_cosim (run folders {' '.join(sys.argv[1:])}). In each run the logic resets",
+        f"through d_cosim (run folders {' '.join(arguments)}). In each run the logic resets",
         "the modulator, calibrates it and raises DONE. The offset is then read from a 200-cycle",
         "sinc2 mean that starts 40 cycles after DONE, with CAL low and both inputs at VCM",
         "through 50 ohm. The rule's code is the trim bench's rule applied to the 128-cycle",
