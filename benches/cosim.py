@@ -193,14 +193,14 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner, seed = os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED", "")
     cycles = int(float(os.environ.get("SIGNOFF_CYCLES") or CYCLES))
+    text = Path(netlist).read_text()
+    weights = bit_weights(text, subcircuit(text, "sumtrim_int1"))
 
     # signoff sim runs seeds 1 to N, but only the corner's worst seed is simulated
     if seed and int(seed) != worst_seed(corner):
         print(f"cosim: {corner} seed {seed} is not the worst seed of the trim table at {corner} "
               f"(seed {worst_seed(corner)}), so it is not simulated")
         return
-    text = Path(netlist).read_text()
-    weights = bit_weights(text, subcircuit(text, "sumtrim_int1"))
 
     # build the logic and write the deck
     compile_logic(folder)

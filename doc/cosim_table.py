@@ -63,6 +63,11 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
+def shown(folder):
+    """A run folder from build/ on, since the checkout's own path says nothing."""
+    return folder[folder.find("build/"):] if "build/" in folder else folder
+
+
 def main():
     arguments = sys.argv[1:]
     tree = None
@@ -76,8 +81,9 @@ def main():
 
     # header
     seeds = {}
-    for corner, seed, _values, _reason in table:
-        seeds.setdefault(corner, []).append(seed)
+    for corner, seed, _values, reason in table:
+        if not reason.endswith("so it is not simulated"):
+            seeds.setdefault(corner, []).append(seed)
 
     def named(found):
         if found == [0]:
@@ -96,10 +102,11 @@ def main():
         title,
         "=" * len(title),
         "",
-        f"The co-simulation bench ran {len(table)} times at commit {tree or commit()} on {date.today().isoformat()},",
+        f"The co-simulation bench simulated {sum(len(found) for found in seeds.values())} runs at commit "
+        f"{tree or commit()} on {date.today().isoformat()},",
         f"for {extent}, one ngspice run for each seed and corner on the first integrator's",
         "extraction and the other blocks' schematics, with sumtrim_cal running in Icarus",
-        f"through d_cosim (run folders {' '.join(arguments)}). In each run the logic resets",
+        f"through d_cosim (run folders {' '.join(shown(arg) for arg in arguments)}). In each run the logic resets",
         "the modulator, calibrates it and raises DONE. The offset is then read from a 200-cycle",
         "sinc2 mean that starts 40 cycles after DONE, with CAL low and both inputs at VCM",
         "through 50 ohm. The rule's code is the trim bench's rule applied to the 128-cycle",
@@ -111,9 +118,12 @@ def main():
     ]
 
     # one row a run
-    rows, stops, worst, differ = [], [], {}, 0
+    rows, stops, skipped, worst, differ = [], [], [], {}, 0
     for corner, seed, values, reason in table:
         name = "nominal" if seed == 0 else str(seed)
+        if values is None and reason.endswith("so it is not simulated"):
+            skipped.append(f"{corner} seed {name}")
+            continue
         if values is None:
             stops.append((corner, name, reason))
             rows.append([corner, name, "", "", "", reason])
@@ -127,7 +137,7 @@ def main():
                       rows)
 
     # summary
-    finished = len(table) - len(stops)
+    finished = len(table) - len(stops) - len(skipped)
     out.append(f"The logic's code differs from the rule's in {differ} of the {finished} runs that finished.")
     for corner in CORNERS:
         if corner in worst:
@@ -140,7 +150,10 @@ def main():
         out.append(f"Runs that printed no offset ({len(stops)}): "
                    + ", ".join(f"{corner} seed {seed} ({reason})" for corner, seed, reason in stops) + ".")
     else:
-        out.append("Every run finished without a solver stop.")
+        out.append("Every simulated run finished without a solver stop.")
+    if skipped:
+        out += ["", "Because signoff sim runs seeds 1 to N at a corner, it also started these seeds, which are not "
+                "their corner's worst and which the bench left without a simulation: " + ", ".join(skipped) + "."]
     print("\n".join(out))
     return 1 if stops else 0
 

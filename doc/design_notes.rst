@@ -948,7 +948,21 @@ reports the change.
 seed of the trim table at tt (seed 8) first meant eight full runs of about two
 hours. Fix: ``benches/cosim.py`` simulates only the worst seed of its corner
 and prints a line for each other seed, which it leaves out, and ``make cosim``
-runs the three corners side by side on one core each.
+runs the three corners side by side on one core each. In the first ``make
+cosim`` (the tree of commit 73bb13a, 2026-12-25) signoff failed each left-out
+seed, because the bench returned before it read $SIGNOFF_NETLIST, so the
+target exited non-zero although the three simulated runs finished. Fix: the
+bench reads the netlist and the trim weights before it decides on the seed,
+and ``doc/cosim_table.py`` lists the left-out seeds apart from the runs.
+
+In those runs the logic chose code 33 at tt seed 8 and slow seed 1, where the
+trim table lists code 32 for the same seeds (1.12 and 1.26 mV there, 0.28 and
+0.42 mV at code 33). The rule applied to each co-simulation's own code-32
+window also gives 33. The logic releases RST one cycle later than the trim
+bench's fixture and drives its outputs about 32 ns into the cycle, so the two
+runs' code-32 means differ, by one step of the 128-cycle mean (0.34 mV) at tt and two at slow, which
+is enough to move the rule across a code boundary. Nothing was changed; the
+trimmed-offset row keeps the trim bench's figures and cites the co-simulation.
 
 Clock tree of the calibration logic
 -----------------------------------

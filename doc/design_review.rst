@@ -242,9 +242,10 @@ not built yet, or a run still misses, the row names the pending item.
      - The calibration bench around the model prints both codes, and a
        co-simulation of sumtrim_cal with the transistors runs outside CI.
      - The ``cal`` bench prints the rule's code beside the logic's for each
-       offset (one code apart at most in the CI run); ``make cosim``
-       (``doc/cosim.rst``) runs the logic on the transistors for the worst
-       seed of the trim table at each corner.
+       offset (one code apart at most in the CI run of 038b695); ``make
+       cosim`` (``doc/cosim.rst``) ran the logic on the transistors for the
+       worst seed of the trim table at each corner, where it chose the rule's
+       code in all three runs.
    * - E2
      - A new user's first run, ``make demo``, took about two hours of one
        core before anything was drawn.

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the two stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -65,7 +65,7 @@ The benches drive CLK, RST and the inputs through 50 Ω with 100 ps edges, and V
 | trim[5:0] | output | drives TRIM, 32 in reset and the selected code once done |
 | done | output | high once trim holds the selected code |
 
-The `cal` bench runs the logic in Icarus through cocotb around the model, fed by its own block runs at tt, for 11 input offsets from -23.9 to +24.7 mV, and prints beside each the best code and the code that the trim bench's rule selects. The `reset` bench counts unknown outputs after reset. `flow/flow.py` runs the kit's OpenROAD flow at 8 MHz with a 5 % derate and times the routed block at the kit's slow and fast digital corners (`doc/sumtrim_cal_routed.png`). `make cosim` runs the logic itself in Icarus through ngspice's d_cosim on the transistor modulator with the extracted first integrator, for the worst seed of the trim table at each corner (`doc/cosim.rst`).
+The `cal` bench runs the logic in Icarus through cocotb around the model, fed by its own block runs at tt, for 11 input offsets from -23.9 to +24.7 mV, and prints beside each the best code and the code that the trim bench's rule selects. The `reset` bench counts unknown outputs after reset. `flow/flow.py` runs the kit's OpenROAD flow at 8 MHz with a 5 % derate and times the routed block at the kit's slow and fast digital corners (`doc/sumtrim_cal_routed.png`). `make cosim` runs the logic itself in Icarus through ngspice's d_cosim on the transistor modulator with the extracted first integrator, for the worst seed of the trim table at each corner (`doc/cosim.rst`). On the tree of commit 73bb13a (2026-12-25) the logic chose code 33 at tt seed 8, slow seed 1 and fast seed 1, the code that the trim bench's rule selects from the same run's code-32 window, and the offset at that code read 0.28 / 0.42 / 0.56 mV against 3 mV, with no solver stop.
 
 ## Layout
 
@@ -173,6 +173,8 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make model-docs` | runs `make demo`, then writes `doc/distortion.rst`, `doc/gain_sweep.rst` and `doc/model_spectrum.png` from its runs: 108 s on 8 cores (2026-12-25) |
 | `make spectrum` | runs the transistor spectrum bench at tt through `signoff sim` of `spectrum/spectrum.toml` (about two hours of one core) and draws `build/spectrum/spectrum_tt.png` |
 | `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three and a half hours with the present setting; a run that stops is listed and fails the target |
+| `make cosim` | runs `sumtrim_cal` through d_cosim on the transistor modulator for the worst seed of the trim table at tt, slow and fast, side by side on three cores, and writes `doc/cosim.rst`: 6946 s (2026-12-25, with CI sharing the machine for its first hour) |
+| `make flow-png` | runs the OpenROAD flow into `build/flow` and draws `doc/sumtrim_cal_routed.png`: 109 s on 2 cores (2026-12-25) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 2 minutes 8 seconds on 8 cores (2026-12-25); it exits non-zero while start-up misses at fast transistors and slow passives |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
@@ -186,6 +188,7 @@ The model and the measurement code are in `sumtrim/` (the model, the closed-form
 - `doc/design_notes.rst`: each design failure met, with its cause and fix.
 - `doc/datasheet.rst`: ports, operating range, every row at every corner with its source and run, the pending items and plots (`doc/datasheet_*.png`), generated by `doc/datasheet.py`.
 - `doc/crossings.rst`: the block benches at the crossings of the ranges.
+- `doc/cosim.rst`: the calibration logic on the transistor modulator through d_cosim, generated by `doc/cosim_table.py`.
 - `doc/distortion.rst`: the closed-form third harmonic against the model, generated by `doc/distortion_table.py`.
 - `doc/gain_sweep.rst` and `doc/gain_sweep.png`: the model's SNDR and HD3 against A0 and q2, generated by `doc/gain_sweep.py`.
 - `doc/model_spectrum.png`: the model's spectrum at the worst run of `make demo`, drawn by `benches/demo.py`.
