@@ -107,7 +107,7 @@ The model bench (`benches/model.py`) makes its own block runs (`benches/blockrun
 | comparator offset | bisection over 16 single strobes of `sumtrim_comp` |
 | full scale, trim swing, temperature | operating point of the fixture's references, and the header |
 
-The terms below the signal at -6 dBFS over the five samples of each corner (`make demo` of commit 4fb06a0): kT/C 83.4 to 84.5 / 84.9 to 86.0 / 82.2 to 83.3 dB at tt / slow / fast, ota1 noise 81.3 to 82.4 / 82.2 to 83.3 / 80.7 to 81.8 dB, gain 110.5 to 113.1 dB, settling above 230 dB and no clipping. The noise-off loop reads 74.1 dB, so quantization noise sets the SNDR, as the architecture's budget expects. The settling term is far smaller than the transistor settling row shows, because one pole leaves out the loop's slow tail (design notes, "The model's settling").
+The terms below the signal at -6 dBFS over the five samples of each corner (`make demo` of commit 4fb06a0): kT/C 83.4 to 84.5 / 84.9 to 86.0 / 82.2 to 83.3 dB at tt / slow / fast, ota1 noise 81.3 to 82.4 / 82.2 to 83.3 / 80.7 to 81.8 dB, gain 110.5 to 113.1 dB, settling above 230 dB and no clipping. The ideal loop reads 74.1 dB and the worst run's parameters with the noise off 72.7 dB, so quantization noise sets the SNDR, as the architecture's budget expects. The settling term is far smaller than the transistor settling row shows, because one pole leaves out the loop's slow tail (design notes, "The model's settling").
 
 `doc/distortion.rst` puts the closed-form third harmonic (Modeling Harmonic Distortion by the Effect of Finite and Nonlinear DC-Gain of the Op-Amp for Switched-Capacitor Sigma-Delta Modulators, chapter 4) beside the model's own noise-off run of 2^17 cycles. Every prediction misses by about 85 dB and is listed (pending rows `hd3_prediction` and `hd3_slope`), because the closed form takes the swing of an open integrator. `doc/gain_sweep.rst` sweeps A0 and q2 of the worst run: the SNDR falls 1 dB at A0 = 11 and HD3 stays under -88 dBc from A0 = 18, so ota1's fitted A0 of 799 is enough by a factor of about 44.
 
