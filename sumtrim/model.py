@@ -161,16 +161,21 @@ def _check_gain_curve(values, where):
             f"at {worst:.3g} V, inside span_1 = {span:g} V")
 
 
+def _check_names(names, where):
+    """Refuse a set of parameters with a name of UNITS missing or a name not in UNITS."""
+    missing = [name for name in UNITS if name not in names]
+    if missing:
+        raise ModelError(f"{where}: missing parameter(s) {', '.join(missing)}")
+    unknown = sorted(set(names) - set(UNITS))
+    if unknown:
+        raise ModelError(f"{where}: unknown parameter(s) {', '.join(unknown)}")
+
+
 class Parameters:
     """One value, unit and source a parameter, every name of UNITS present."""
 
     def __init__(self, entries, where="parameters"):
-        missing = [name for name in UNITS if name not in entries]
-        if missing:
-            raise ModelError(f"{where}: missing parameter(s) {', '.join(missing)}")
-        unknown = sorted(set(entries) - set(UNITS))
-        if unknown:
-            raise ModelError(f"{where}: unknown parameter(s) {', '.join(unknown)}")
+        _check_names(entries, where)
         self._entries = {name: entries[name] for name in UNITS}
         _check_gain_curve({name: entry[0] for name, entry in self._entries.items()}, where)
 
@@ -188,12 +193,7 @@ class Parameters:
             raise ModelError(f"{where}: must hold one JSON object of parameters")
 
         # check names before values, so that a gap is named first
-        missing = [name for name in UNITS if name not in document]
-        if missing:
-            raise ModelError(f"{where}: missing parameter(s) {', '.join(missing)}")
-        unknown = sorted(set(document) - set(UNITS))
-        if unknown:
-            raise ModelError(f"{where}: unknown parameter(s) {', '.join(unknown)}")
+        _check_names(document, where)
         entries = {name: _checked_entry(name, document[name], where) for name in UNITS}
         return cls(entries, where)
 
