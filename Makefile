@@ -63,9 +63,14 @@ spectrum: setup layout
 
 # the trimmed offset over 20 seeds at three corners, outside CI, and its table
 # Write the table even when a run fails, so that a stop is listed, then fail.
+# With KEEP=doc/trim.rst the runs that table lists are kept, and only the others are simulated.
 trim: setup layout
-	signoff sim trim/trim.toml trim -j 8 --out build/trim; status=$$?; \
-		$(PYTHON) doc/trim_table.py build/trim > doc/trim.rst && exit $$status
+	rm -f build/trim_kept.rst; $(if $(KEEP),cp $(KEEP) build/trim_kept.rst || exit 1;) \
+	TRIM_KEEP=$(if $(KEEP),$(CURDIR)/build/trim_kept.rst) signoff sim trim/trim.toml trim -j 8 --out build/trim; \
+		status=$$?; \
+		$(PYTHON) doc/trim_table.py $(if $(KEEP),--keep build/trim_kept.rst) build/trim > build/trim.rst; \
+		table=$$?; test -s build/trim.rst && cp build/trim.rst doc/trim.rst; \
+		test $$status -eq 0 -a $$table -eq 0
 
 # the calibration logic in Icarus on the transistor modulator through d_cosim, outside CI, and its
 # table; each corner's worst seed in the trim table runs on one core, the corners side by side

@@ -22,6 +22,9 @@ FIRST_WINDOW = 128
 SETTLE = 8
 FINAL_WINDOW = 200
 PERIOD = 125e-9
+# a trim table whose runs this run of the bench keeps instead of simulating them again
+KEEP = "TRIM_KEEP"
+TABLE_ROW = re.compile(r"(?m)^   \* - (tt|slow|fast)\n     - (\d+)\n((?:     - .*\n?)+)")
 
 
 def cmim_of(line):
@@ -111,12 +114,38 @@ def control(weights, vdd):
     return "\n".join(lines)
 
 
+def table_runs(text):
+    """Each run in a trim table (doc/trim_table.py's page): (corner, seed) to its cells.
+
+    The cells are code, untrimmed, predicted and trimmed offset, then the commit that ran it
+    where the table has that column; a run that printed no figure has its reason fourth.
+    """
+    runs = {}
+    for corner, seed, rest in TABLE_ROW.findall(text):
+        cells = [line[len("     - "):].strip() for line in rest.splitlines()]
+        if len(cells) not in (4, 5):
+            raise SystemExit(f"trim: the table's row for {corner} seed {seed} has {len(cells)} cells after the seed")
+        if (corner, int(seed)) in runs:
+            raise SystemExit(f"trim: the table lists {corner} seed {seed} twice")
+        runs[(corner, int(seed))] = cells
+    if not runs:
+        raise SystemExit("trim: the table lists no run")
+    return runs
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     text = Path(netlist).read_text()
     weights = bit_weights(text, subcircuit(text, "sumtrim_int1"))
+
+    # signoff sim runs seeds 1 to N; a run that the kept table lists is not simulated again
+    corner, seed = os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED", "")
+    if os.environ.get(KEEP) and seed:
+        if (corner, int(seed)) in table_runs(Path(os.environ[KEEP]).read_text()):
+            print(f"trim: {corner} seed {seed} is kept from {os.environ[KEEP]}, so it is not simulated")
+            return
     cycles = LEAD_IN + FIRST_WINDOW + SETTLE + FINAL_WINDOW - 1
 
     # write the deck: code 32, the search, then the selected code
