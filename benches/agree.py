@@ -16,7 +16,7 @@ from sumtrim.bitstream import read_bits, select  # noqa: E402
 from sumtrim.model import Parameters, simulate  # noqa: E402
 from sumtrim.sinc2 import sinc2_mean  # noqa: E402
 from transfer_post import INPUTS, LEAD_IN, WINDOW  # noqa: E402
-from trim import FAILED, PERIOD  # noqa: E402
+from trim import CLOCKED, FAILED, PERIOD, modulator_head  # noqa: E402
 
 # The transistors leave RST at cycle 8, so their window opens 41 cycles after it;
 # the model starts from the reset state at its cycle 0.
@@ -30,14 +30,8 @@ def transistor_deck(header, netlist):
     runs = "\n".join(
         f"alterparam vin_dc = {level}\nreset\nrun\nwrdata bit_{name}.txt v(bit)"
         for name, level in INPUTS.items())
-    return f"""sumtrim agreement, transistor half
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/sumtrim_int2.spice
-.include {ROOT}/cells/sumtrim.spice
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal=0 code=32 powerup=0
-.include {ROOT}/benches/modulator.inc
-.option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12
+    return f"""{modulator_head("sumtrim agreement, transistor half", header, netlist, cal=0)}
+{CLOCKED}
 .save v(bit)
 .tran 125n {stop:.6e}
 .control

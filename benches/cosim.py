@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from sumtrim.bitstream import read_bits, read_wrdata  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
-from trim import FAILED, FINAL_WINDOW, FIRST_WINDOW, PERIOD, bit_weights, select_bits, subcircuit, trim_of  # noqa: E402
+from trim import (CLOCKED, FAILED, FINAL_WINDOW, FIRST_WINDOW, PERIOD, bit_weights, modulator_head,  # noqa: E402
+                  select_bits, subcircuit, table_runs, trim_of)
 
 # reset, 64 cycles, six steps of 16 + 256 cycles, 40 cycles after DONE and the final window
 CYCLES = 1950
@@ -78,20 +79,16 @@ def table_code(corner, seed):
     """The trim bench's code for this corner and seed in the trim table, if it lists one."""
     if not TRIM_TABLE.exists() or not seed:
         return None
-    rows = re.findall(r"(?m)^   \* - (\w+)\n     - (\d+)\n     - (\d*)$", TRIM_TABLE.read_text())
-    for found_corner, found_seed, code in rows:
-        if found_corner == corner and int(found_seed) == int(seed) and code:
-            return int(code)
-    return None
+    cells = table_runs(TRIM_TABLE.read_text()).get((corner, int(seed)))
+    return int(cells[0]) if cells and cells[0] else None
 
 
 def worst_seed(corner):
     """The seed with the largest trimmed offset at a corner in the trim table."""
     if not TRIM_TABLE.exists():
         raise SystemExit(f"cosim: no {TRIM_TABLE}")
-    rows = re.findall(r"(?m)^   \* - (\w+)\n     - (\d+)\n     - \d+\n(?:     - .*\n){2}     - ([-+.\d]+)$",
-                      TRIM_TABLE.read_text())
-    offsets = [(abs(float(offset)), -int(seed)) for found, seed, offset in rows if found == corner]
+    offsets = [(abs(float(cells[3])), -seed) for (found, seed), cells in table_runs(TRIM_TABLE.read_text()).items()
+               if found == corner and cells[0]]
     if not offsets:
         raise SystemExit(f"cosim: the trim table has no finished run at {corner}")
 
@@ -205,17 +202,12 @@ def main():
     # build the logic and write the deck
     compile_logic(folder)
     probes = " ".join(f"v({name})" for name in ("bit", *OUTPUTS, *PLATES))
-    deck = f"""sumtrim calibration co-simulation
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/sumtrim_int2.spice
-.include {ROOT}/cells/sumtrim.spice
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0
-{fixture()}
+    head = modulator_head("sumtrim calibration co-simulation", header, netlist, cal=1, fixture=fixture())
+    deck = f"""{head}
 
 {logic_lines(vdd)}
 
-.option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12
+{CLOCKED}
 .save {probes}
 .tran 125n {cycles * PERIOD:.6e}
 .control

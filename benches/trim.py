@@ -27,6 +27,22 @@ KEEP = "TRIM_KEEP"
 TABLE_ROW = re.compile(r"(?m)^   \* - (tt|slow|fast)\n     - (\d+)\n((?:     - .*\n?)+)")
 
 
+# the one clocked setting of every modulator deck that a bench writes
+CLOCKED = ".option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12"
+FIXTURE = f".include {ROOT}/benches/modulator.inc"
+
+
+def modulator_head(title, header, netlist, cal, fixture=FIXTURE):
+    """A modulator deck's first lines: kit, cells, code 32 and no input, then the fixture."""
+    return f"""{title}
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/sumtrim_int2.spice
+.include {ROOT}/cells/sumtrim.spice
+.param vin_dc=0 vin_amp=0 vin_bin=5 cal={cal} code=32 powerup=0
+{fixture}"""
+
+
 def cmim_of(line):
     """Capacitance of a cap_cmim instance line from its drawn w and l."""
     width, length = re.search(r"(?i)\bw=([\d.]+)u", line), re.search(r"(?i)\bl=([\d.]+)u", line)
@@ -120,11 +136,16 @@ def table_runs(text):
     The cells are code, untrimmed, predicted and trimmed offset, then the commit that ran it
     where the table has that column; a run that printed no figure has its reason fourth.
     """
+    header = re.search(r"(?m)^   \* - Corner\n((?:     - .*\n)+)", text)
+    if not header or len(header[1].splitlines()) not in (5, 6):
+        raise SystemExit("trim: the table has no header row of six or seven columns")
+    columns = len(header[1].splitlines()) - 1
     runs = {}
     for corner, seed, rest in TABLE_ROW.findall(text):
         cells = [line[len("     - "):].strip() for line in rest.splitlines()]
-        if len(cells) not in (4, 5):
-            raise SystemExit(f"trim: the table's row for {corner} seed {seed} has {len(cells)} cells after the seed")
+        if len(cells) != columns:
+            raise SystemExit(f"trim: the table's row for {corner} seed {seed} has {len(cells)} cells after the seed, "
+                             f"its header {columns}")
         if (corner, int(seed)) in runs:
             raise SystemExit(f"trim: the table lists {corner} seed {seed} twice")
         runs[(corner, int(seed))] = cells
@@ -149,14 +170,8 @@ def main():
     cycles = LEAD_IN + FIRST_WINDOW + SETTLE + FINAL_WINDOW - 1
 
     # write the deck: code 32, the search, then the selected code
-    deck = f"""sumtrim offset trim
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/sumtrim_int2.spice
-.include {ROOT}/cells/sumtrim.spice
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal=1 code=32 powerup=0
-.include {ROOT}/benches/modulator.inc
-.option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12
+    deck = f"""{modulator_head("sumtrim offset trim", header, netlist, cal=1)}
+{CLOCKED}
 .save v(bit)
 .tran 125n {cycles * PERIOD:.6e}
 .control

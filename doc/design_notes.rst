@@ -821,10 +821,29 @@ one in 5,036 at slow. The setting therefore misses adoption's count at slow
 as well; the benches keep it because it is the only setting that has run
 this far, and a stop still fails its row.
 
+``make trim KEEP=doc/trim.rst`` on commit 40f4c0d (the same circuits, fixture
+and setting, 2026-12-25) ran the other 30 runs, seeds 17 to 20 at tt and 8 to
+20 at slow and at fast, eight at a time on the 8 cores, 1151 to 1522 s a
+run that finished and 91 minutes in all, and kept the 30 above in
+``doc/trim.rst``. One more stopped: tt seed
+18, "timestep too small" at 24.906 µs, in cycle 199, again 31.25 ns into the
+cycle at the clock's rising edge and again at node vcm, in the 200-cycle
+window at its selected code 31. The other 29 finished. With them, chgtol
+1e-16 on the extracted netlist has one stop in 12,133 cycles at tt, one in
+10,028 at slow and none in 10,062 at fast. Cause: not found; both stops fall
+on the clock's rising edge and name the fixture's VCM node (50 Ω and 200 pF
+from its source), the part of the cycle (between the clock's rising edge and
+the start of ph1) where the review's trials with the default charge
+tolerance stopped until breakpoints were put a few tenths of a nanosecond
+ahead of the edges (sumtrim design review, review of the circuits at commit
+d716fba, C1). Fix: none adopted; the row fails on these two runs and stays pending,
+and adoption now misses at tt as well as at slow.
+
 The trial circuit's 60 runs of commit 9778cbf (first attempt above), which
 ``doc/trim.rst`` held before, read at most 1.12 / 1.26 / 1.26 mV at tt /
 slow / fast in the 57 runs that finished. The 30 runs on the extracted first
-integrator read 1.12 / 1.26 / 0.70 mV in the 29 that finished.
+integrator read 1.12 / 1.26 / 0.70 mV in the 29 that finished, and all 60
+read 1.12 / 1.26 / 1.26 mV in the 58 that finished.
 
 
 The drawn block's own row

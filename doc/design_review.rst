@@ -192,12 +192,14 @@ not built yet, or a run still misses, the row names the pending item.
      - The trim bench is 385 cycles (a 128-cycle selection window, tested
        for its resolution), and ``make trim`` runs the 60 runs outside CI on
        8 workers and writes ``doc/trim.rst``.
-     - ``doc/trim.rst``, from 30 of the 60 runs on the extracted first
-       integrator (``signoff sim`` of ``trim/trim.toml`` on commit 51130e3,
-       seeds 1 to 16 at tt and 1 to 7 at slow and fast), one of them stopped
-       (slow seed 7). The trial circuit's 60 runs of commit 9778cbf are in
-       the design notes. Row offset_trimmed stays pending for cost and
-       blocks SIGNOFF PASS.
+     - ``doc/trim.rst``, all 60 runs on the extracted first integrator
+       (``signoff sim`` of ``trim/trim.toml``: seeds 1 to 16 at tt and 1 to
+       7 at slow and fast on commit 51130e3, the other 30 by ``make trim
+       KEEP=doc/trim.rst`` on commit 40f4c0d, the same circuits): at most
+       1.12 / 1.26 / 1.26 mV at tt / slow / fast in the 58 that finished;
+       two stopped (tt seed 18, slow seed 7), which fails the row. The trial
+       circuit's 60 runs of commit 9778cbf are in the design notes. Row
+       offset_trimmed stays pending for cost and blocks SIGNOFF PASS.
    * - C3
      - CI had no margin for a slower or busier machine: a run that shared
        the machine missed its transfer bench's 80 minutes.

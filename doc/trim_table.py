@@ -1,5 +1,7 @@
 """Trim table: every run of the trim bench from a signoff sim of trim/trim.toml."""
 
+import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -8,11 +10,18 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rst import read_figures  # noqa: E402
+from trim import table_runs  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "untrimmed_mv", "predicted_mv", "offset_signed_mv", "offset_mv")
+NETLISTS = {"extracted": "the first integrator's extraction and the other blocks' schematics",
+            "schematic": "the schematics"}
+# what must be the same at every commit whose runs one table holds
+CIRCUITS = ["cells", "layout", "benches/modulator.inc"]
+SETTING = re.compile(r"\.option [^\"\n]*")
 
 
 def row():
@@ -42,8 +51,8 @@ def netlist_of(folder):
     return "extracted" if "* sumtrim_int1, extracted by" in cells.read_text(errors="replace") else "schematic"
 
 
-def runs(builds):
-    """Every run under the build folders, one corner and seed once."""
+def runs(builds, commit, today):
+    """Every run under the build folders, one corner and seed once, made at the given commit and date."""
     folders = {}
     for build in builds:
         spec = build / "spec" / "trim"
@@ -54,52 +63,111 @@ def runs(builds):
             if key in folders:
                 raise SystemExit(f"trim_table: {key[0]} seed {key[1]} is in {folders[key]} and {folder}")
             folders[key] = folder
-    found = []
-    for corner in CORNERS:
-        seeds = sorted(seed for c, seed in folders if c == corner)
-        if not seeds:
-            raise SystemExit(f"trim_table: no runs at {corner}")
-        for seed in seeds:
-            folder = folders[(corner, seed)]
-            found.append((corner, seed, netlist_of(folder), *read_run(folder)))
-    return found
+    return {key: (commit, today, netlist_of(folder), *read_run(folder)) for key, folder in folders.items()}
+
+
+def kept_runs(path):
+    """The runs of an earlier table, with the commit, date and netlist that each ran at."""
+    text = path.read_text()
+    made = {}
+    for found, day, netlist in re.findall(r"(?m)^- commit (\w+) on (\S+), on (.+?):", text):
+        made[found] = (day, netlist)
+    if not made:
+        # a table of one run of make trim names its commit, date and netlist in one sentence
+        found = re.search(r"ran \d+ times at commit (\w+) on (\S+),", text)
+        netlist = re.search(r"one ngspice run for each seed and corner on (.+)$", text, re.MULTILINE)
+        if not (found and netlist):
+            raise SystemExit(f"trim_table: {path} names no commit, date or netlist for its runs")
+        made[found[1]] = (found[2], netlist[1])
+    kinds = {phrase: kind for kind, phrase in NETLISTS.items()}
+    kept = {}
+    for key, cells in table_runs(text).items():
+        ran_at = cells[4] if len(cells) == 5 else next(iter(made))
+        if ran_at not in made or made[ran_at][1] not in kinds:
+            raise SystemExit(f"trim_table: {path} gives {key[0]} seed {key[1]} no known commit and netlist")
+        day, netlist = made[ran_at][0], kinds[made[ran_at][1]]
+        if cells[0]:
+            values = {"code": float(cells[0]), "untrimmed_mv": float(cells[1]), "predicted_mv": float(cells[2]),
+                      "offset_signed_mv": float(cells[3]), "offset_mv": abs(float(cells[3]))}
+            kept[key] = (ran_at, day, netlist, values, "")
+        else:
+            kept[key] = (ran_at, day, netlist, None, cells[3])
+    return kept
+
+
+def same_circuits(commits):
+    """Whether the circuits, the fixture and the solver setting are the same at every commit."""
+    first = commits[0]
+    for other in commits[1:]:
+        result = subprocess.run(["git", "diff", "--quiet", first, other, "--", *CIRCUITS], cwd=ROOT)
+        if result.returncode not in (0, 1):
+            raise SystemExit(f"trim_table: git cannot compare commits {first} and {other}")
+        if result.returncode:
+            return False
+        settings = []
+        for commit in (first, other):
+            shown = subprocess.run(["git", "show", f"{commit}:benches/trim.py"], cwd=ROOT, capture_output=True,
+                                   text=True)
+            if shown.returncode or not SETTING.search(shown.stdout):
+                raise SystemExit(f"trim_table: no solver setting in benches/trim.py at {commit}")
+            settings.append(SETTING.search(shown.stdout)[0])
+        if settings[0] != settings[1]:
+            return False
+    return True
 
 
 def commit():
     """The last commit that changed a circuit or a bench."""
     paths = ["cells", "benches", "trim", "layout"]
-    result = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
+    result = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], capture_output=True, text=True,
+                            cwd=ROOT)
+    if result.returncode or not result.stdout.strip():
+        raise SystemExit("trim_table: git names no commit for the circuits and benches")
+    return result.stdout.strip()
 
 
 def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: trim_table.py BUILD_FOLDER [BUILD_FOLDER ...]")
-    table = runs([Path(arg) for arg in sys.argv[1:]])
-    print(f"trim_table: {len(table)} runs", file=sys.stderr)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("builds", nargs="+", type=Path, help="run folders of signoff sim of trim/trim.toml")
+    parser.add_argument("--keep", type=Path, help="an earlier table whose runs the bench did not simulate again")
+    args = parser.parse_args()
+    made = runs(args.builds, commit(), date.today().isoformat())
+
+    # a run the bench left out stands as the kept table has it
+    kept = kept_runs(args.keep) if args.keep else {}
+    for key, run in list(made.items()):
+        left_out = run[3] is None and "so it is not simulated" in run[4]
+        if key in kept and not left_out:
+            raise SystemExit(f"trim_table: {key[0]} seed {key[1]} ran again though {args.keep} keeps it")
+        if key not in kept and left_out:
+            raise SystemExit(f"trim_table: {key[0]} seed {key[1]} was left out but {args.keep} does not list it")
+        if left_out:
+            del made[key]
+    every = {**kept, **made}
+    table = [(corner, seed, *every[(corner, seed)]) for corner in CORNERS
+             for seed in sorted(seed for c, seed in every if c == corner)]
+    for corner in CORNERS:
+        if not any(run[0] == corner for run in table):
+            raise SystemExit(f"trim_table: no runs at {corner}")
+    print(f"trim_table: {len(table)} runs, {len(kept)} kept", file=sys.stderr)
     limit, samples = row()
 
     # header
-    seeds = {corner: [run[1] for run in table if run[0] == corner] for corner in CORNERS}
-
     def named(found):
-        if found == list(range(1, len(found) + 1)):
-            return f"seeds 1 to {len(found)}"
+        if found == list(range(found[0], found[0] + len(found))):
+            return f"seeds {found[0]} to {found[-1]}" if len(found) > 1 else f"seed {found[0]}"
         return "seeds " + ", ".join(str(seed) for seed in found)
 
+    def extent(runs_of):
+        seeds = {corner: [run[1] for run in runs_of if run[0] == corner] for corner in CORNERS}
+        return ", ".join(f"{named(seeds[c])} at {c}" for c in CORNERS if seeds[c])
+
+    seeds = {corner: [run[1] for run in table if run[0] == corner] for corner in CORNERS}
     if all(found == list(range(1, samples + 1)) for found in seeds.values()):
-        extent = f"for the row's {samples} seeds at each of {', '.join(CORNERS)}"
+        covered = f"the row's {samples} seeds at each of {', '.join(CORNERS)}"
     else:
-        extent = ("for " + ", ".join(f"{named(seeds[c])} at {c}" for c in CORNERS)
-                  + f", against the row's {samples} at each corner")
-    netlists = {run[2] for run in table}
-    if netlists == {"extracted"}:
-        netlist = "the first integrator's extraction and the other blocks' schematics"
-    elif netlists == {"schematic"}:
-        netlist = "the schematics"
-    else:
-        netlist = "the schematics in some runs and the first integrator's extraction in others"
-    folders = " ".join(sys.argv[1:])
+        covered = f"{extent(table)}, against the row's {samples} at each corner"
+    commits = list(dict.fromkeys(run[2] for run in table))
     title = "Trimmed offset over its seeds"
     out = [
         ".. Generated by doc/trim_table.py from signoff sim runs of trim/trim.toml; do not edit.",
@@ -107,13 +175,26 @@ def main():
         title,
         "=" * len(title),
         "",
-        f"The trim bench ran {len(table)} times at commit {commit()} on {date.today().isoformat()},",
-        f"{extent}, one ngspice run for each seed and corner on {netlist}",
-        f"(run folders {folders}). Each run selects its code from",
-        "a 128-cycle sinc2 mean at code 32, applies it, and reads the offset from a 200-cycle",
-        "sinc2 mean at that code. Predicted is the code-32 offset plus the trim that the netlist's",
-        "capacitors give the selected code. The solver setting is the one in benches/trim.py",
-        "at that commit.",
+        f"The trim bench ran {len(table)} times, for {covered}, one ngspice run for each seed and corner:",
+        "",
+    ]
+    for found in commits:
+        mine = [run for run in table if run[2] == found]
+        source = (f"run folders {' '.join(map(str, args.builds))}" if (mine[0][0], mine[0][1]) in made
+                  else "rows kept from an earlier trim table, whose run folders are not kept")
+        out.append(f"- commit {found} on {mine[0][3]}, on {NETLISTS[mine[0][4]]}: {len(mine)} runs, "
+                   f"{extent(mine)} ({source})")
+    out.append("")
+    if len(commits) > 1:
+        same = same_circuits(commits)
+        out += [f"The cells, the layout, the modulator fixture (benches/modulator.inc) and the solver setting "
+                f"of benches/trim.py are {'the same' if same else 'not the same'} at "
+                f"{' and '.join(commits)}.", ""]
+    out += [
+        "Each run selects its code from a 128-cycle sinc2 mean at code 32, applies it, and reads the",
+        "offset from a 200-cycle sinc2 mean at that code. Predicted is the code-32 offset plus the trim",
+        "that the netlist's capacitors give the selected code. The solver setting is the one in",
+        "benches/trim.py at the run's commit.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -124,12 +205,13 @@ def main():
         "     - Untrimmed (mV)",
         "     - Predicted (mV)",
         "     - Trimmed (mV)",
+        "     - Commit",
     ]
 
     # one row a run
     worst = {}
     stops = []
-    for corner, seed, _netlist, values, reason in table:
+    for corner, seed, found, _day, _netlist, values, reason in table:
         if values is None:
             stops.append((corner, seed, reason))
             cells = ["", "", "", reason]
@@ -138,7 +220,7 @@ def main():
                      f"{values['predicted_mv']:+.3f}", f"{values['offset_signed_mv']:+.3f}"]
             if values["offset_mv"] > worst.get(corner, (-1.0, 0))[0]:
                 worst[corner] = (values["offset_mv"], seed)
-        out += [f"   * - {corner}", f"     - {seed}"] + [f"     - {cell}" for cell in cells]
+        out += [f"   * - {corner}", f"     - {seed}"] + [f"     - {cell}" for cell in cells + [found]]
 
     # summary
     out.append("")

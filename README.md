@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. Thirty of the trimmed-offset row's 60 runs ran outside CI on the extracted first integrator (`doc/trim.rst`): the 29 that finished read at most 1.26 mV against 3 mV, and one at slow stopped the solver, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -115,7 +115,7 @@ The terms below the signal at -6 dBFS over the five samples of each corner (`mak
 
 ## Results
 
-Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and those of commits 1575937 and a96bcb8 read the same figures. The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on commit 51130e3 (2026-12-25, the circuits of 7eee82d with the extracted first integrator), seeds 1 to 16 at tt and 1 to 7 at slow and fast, 30 of the row's 60 runs (`doc/trim.rst`).
+Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and those of commits 1575937 and a96bcb8 read the same figures. The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on the circuits of 7eee82d with the extracted first integrator, all 60 of the row's runs (`doc/trim.rst`): seeds 1 to 16 at tt and 1 to 7 at slow and fast on commit 51130e3, the others by `make trim KEEP=doc/trim.rst` on commit 40f4c0d, both 2026-12-25.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -129,7 +129,7 @@ Every figure below is from transistors except the model's SNDR. The netlist colu
 | start-up common-mode error | ≤ 20 mV | 12.6 mV | 11.1 mV | 30.0 mV | extracted | missed at fast, pending |
 | transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.12 % | extracted | met |
 | SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.6 dB | | | extracted (spectrum bench, `make demo` of 7eee82d) | met outside CI, pending for cost |
-| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (16 seeds) | 1.26 mV (6 of 7 seeds) | 0.70 mV (7 seeds) | extracted | 30 of 60 runs, slow seed 7 stopped; pending for cost |
+| offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (19 of 20 seeds) | 1.26 mV (19 of 20 seeds) | 1.26 mV (20 seeds) | extracted | all 60 runs; tt seed 18 and slow seed 7 stopped, which fails the row; pending for cost |
 | model against transistors, 200-cycle sinc2 mean at -0.4, 0, +0.4 FS | ≤ 0.5 % FS | 0.060 % | | | model fed by block runs; extracted first integrator (CI run of a96bcb8) | met |
 | SNDR, model, worst of 5 samples | ≥ 70 dB | 71.35 dB | 71.59 dB | 71.62 dB | model fed by block runs on the extracted first integrator (`make demo` of 4fb06a0) | met; the 76 dB stretch is missed (best run 74.67 dB) |
 | calibration code against the best code, 11 offsets | ≤ 1 LSB | 1 LSB | | | logic in Icarus around the model (CI run of 038b695) | met, at the limit |
@@ -147,7 +147,7 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 
 | Circuit and setting | PSP | Newton iterations a cycle, tt / slow | Points a cycle, accepted + rejected, tt | Device-iterations a cycle, tt / slow | CPU a cycle, tt / slow | Stops |
 |---|---|---|---|---|---|---|
-| first integrator drawn and extracted (the benches' netlist), chgtol 1e-16 | 290 | 2146 / 2328 | 480 + 174 | 622,000 / 675,000 | 4.10 / 5.62 s | none in 10,782 cycles at tt and 5,070 at fast; one in 5,036 cycles at slow, in a trim run (design notes, "Stops on the extracted netlist") |
+| first integrator drawn and extracted (the benches' netlist), chgtol 1e-16 | 290 | 2146 / 2328 | 480 + 174 | 622,000 / 675,000 | 4.10 / 5.62 s | one in 12,133 cycles at tt, one in 10,028 at slow and none in 10,062 at fast, each stop in a trim run (design notes, "Stops on the extracted netlist") |
 | first integrator's schematic of this commit, chgtol 1e-16 | 290 | 2111 / 2325 | 462 + 172 | 612,000 / 674,000 | 3.49 / 4.83 s | none in the `--schematic` runs of the settling, start-up, power and transfer benches listed in `doc/extraction.rst`; one stop at tt (power bench, cycle 7) with the common-mode resistors at a tenth of their value (design notes, "Drawing the first integrator") |
 | circuits of commit d716fba, chgtol 1e-16 | 290 | 2122 / 2330 | 465 + 175 | 615,000 / 676,000 | 3.72 / 4.22 s | none in the CI run of 5f5fd64 (power, start-up, settling and transfer benches) |
 | trial circuit, chgtol 1e-16 | 270 | 2007 / 2227 | 444 + 162 | 542,000 / 601,000 | 3.14 / 3.73 s | stopped at tt in cycle 3 of the power and transfer benches (CI run of dc9d257) |
@@ -156,7 +156,7 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 
 The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16.
 
-On the extracted first integrator the count starts again. Before the CI run of commit 7eee82d, the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24); that CI run added 872 cycles at tt and 760 at slow and at fast, and `make demo` of that commit 2096 at tt with its tone, none stopping. Then 30 trim runs of 384 cycles (`signoff sim` of `trim/trim.toml` on commit 51130e3, 2026-12-25, `doc/trim.rst`) ran 16 at tt and 7 at slow and at fast: one stopped, slow seed 7 in cycle 302 at the clock's rising edge. In all: none in 10,782 cycles at tt and 5,070 at fast, and one in 5,036 at slow, against none in 10,000 and 5,000 that adoption asks, so chgtol 1e-16 is not adopted either; it stays the benches' setting because no other setting has run as far (design notes, "Stops on the extracted netlist").
+On the extracted first integrator the count starts again. Before the CI run of commit 7eee82d, the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24); that CI run added 872 cycles at tt and 760 at slow and at fast, and `make demo` of that commit 2096 at tt with its tone, none stopping. Then 30 trim runs of 384 cycles (`signoff sim` of `trim/trim.toml` on commit 51130e3, 2026-12-25, `doc/trim.rst`) ran 16 at tt and 7 at slow and at fast: one stopped, slow seed 7 in cycle 302 at the clock's rising edge. `make trim KEEP=doc/trim.rst` on commit 40f4c0d (2026-12-25) ran the other 30, 4 at tt and 13 at slow and at fast, eight at a time on the 8 cores in 91 minutes; a run that finished took 1369 to 1399 s at tt, 1405 to 1522 s at slow and 1151 to 1279 s at fast, about 3.6 / 3.8 / 3.1 s a cycle with eight runs sharing the machine. One stopped, tt seed 18 in cycle 199, again at the clock's rising edge. In all: one stop in 12,133 cycles at tt, one in 10,028 at slow and none in 10,062 at fast, against none in 10,000 at tt and 5,000 at slow and at fast that adoption asks, so chgtol 1e-16 is not adopted either; it stays the benches' setting because no other setting has run as far (design notes, "Stops on the extracted netlist").
 
 The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). The clean-clone CI run of commit 1575937 (2026-12-25), with nothing else on the machine, took 2687 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN; the transfer bench 2681 s at slow, 2430 s at tt and 2311 s at fast), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2712 s for `.ci/run`. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold. The clean-clone CI run of commit ddb0908 (2026-12-25), with nothing else on the machine, took 2541 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, the same figures), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2571 s for `.ci/run`. The clean-clone CI run of commit 038b695 (2026-12-25), the first with the calibration logic's benches and flow, took 2907 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, every row met but those pending), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2937 s for `.ci/run`, with the three `make cosim` runs sharing the machine throughout; the flow bench took about 3.5 minutes and the `cal` and `reset` benches under a minute. The clean-clone CI run of commit a96bcb8 (2026-12-25), the first with the model and agreement benches, took 2796 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2826 s for `.ci/run`, with one to four scratch simulations of other work sharing the machine. The transfer bench at slow set it (2668 s). The agreement bench took 2438 s at tt, 19 s of block runs and one transistor run of 744 cycles without a stop, and each of the model bench's 15 runs took 15 to 20 s. The whole run is about 190 core-minutes, so a machine with two cores would need about 95 minutes, over CI's 75 (pending row `ci_time`).
 
@@ -172,7 +172,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make demo` | runs the model bench at tt, slow and fast with five samples each through `signoff sim` of `demo/demo.toml` and draws the worst run's spectrum, `build/demo/model_spectrum.png`: 47 s on 8 cores once the layout is built (2026-12-25) |
 | `make model-docs` | runs `make demo`, then writes `doc/distortion.rst`, `doc/gain_sweep.rst` and `doc/model_spectrum.png` from its runs: 108 s on 8 cores (2026-12-25) |
 | `make spectrum` | runs the transistor spectrum bench at tt through `signoff sim` of `spectrum/spectrum.toml` (about two hours of one core) and draws `build/spectrum/spectrum_tt.png` |
-| `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three and a half hours with the present setting; a run that stops is listed and fails the target |
+| `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three hours with the present setting (30 runs took 91 minutes, 2026-12-25); `make trim KEEP=doc/trim.rst` keeps the runs that table lists and simulates only the others; a run that stops is listed and fails the target |
 | `make cosim` | runs `sumtrim_cal` through d_cosim on the transistor modulator for the worst seed of the trim table at tt, slow and fast, side by side on three cores, and writes `doc/cosim.rst`: 6946 s (2026-12-25, with CI sharing the machine for its first hour) |
 | `make flow-png` | runs the OpenROAD flow into `build/flow` and draws `doc/sumtrim_cal_routed.png`: 109 s on 2 cores (2026-12-25) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 2 minutes 8 seconds on 8 cores (2026-12-25); it exits non-zero while start-up misses at fast transistors and slow passives |
@@ -192,7 +192,7 @@ The model and the measurement code are in `sumtrim/` (the model, the closed-form
 - `doc/distortion.rst`: the closed-form third harmonic against the model, generated by `doc/distortion_table.py`.
 - `doc/gain_sweep.rst` and `doc/gain_sweep.png`: the model's SNDR and HD3 against A0 and q2, generated by `doc/gain_sweep.py`.
 - `doc/model_spectrum.png`: the model's spectrum at the worst run of `make demo`, drawn by `benches/demo.py`.
-- `doc/trim.rst`: every run of the trim bench in the run folders it names (`make trim` runs all 60), generated by `doc/trim_table.py`.
+- `doc/trim.rst`: every run of the trim bench, with the commit each ran at (`make trim` runs all 60), generated by `doc/trim_table.py` from the run folders and, with KEEP, the rows of the table it keeps.
 - `doc/spectrum_tt.png`: the transistor spectrum at tt, drawn by `benches/spectrum_post.py`.
 - `doc/extraction.rst`: what the extraction of the first integrator moves, schematic and extracted side by side.
 - `doc/sumtrim_int1_layout.png`: the first integrator's layout, drawn by `doc/layout_png.py`.
