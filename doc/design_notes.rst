@@ -973,6 +973,8 @@ seed, because the bench returned before it read $SIGNOFF_NETLIST, so the
 target exited non-zero although the three simulated runs finished. Fix: the
 bench reads the netlist and the trim weights before it decides on the seed,
 and ``doc/cosim_table.py`` lists the left-out seeds apart from the runs.
+``make cosim`` on commit d43ad5e (2026-12-25), after that fix and with all 60
+trim runs in the table, exited 0 with the left-out seeds listed.
 
 In those runs the logic chose code 33 at tt seed 8 and slow seed 1, where the
 trim table lists code 32 for the same seeds (1.12 and 1.26 mV there, 0.28 and
@@ -982,6 +984,10 @@ bench's fixture and drives its outputs about 32 ns into the cycle, so the two
 runs' code-32 means differ, by one step of the 128-cycle mean (0.34 mV) at tt and two at slow, which
 is enough to move the rule across a code boundary. Nothing was changed; the
 trimmed-offset row keeps the trim bench's figures and cites the co-simulation.
+In the run of commit d43ad5e the worst seed at fast was seed 13 (1.26 mV at
+code 33 in the trim table); the logic chose 33 there too, the rule's code from
+the run's own window, and read 0.98 mV; tt seed 8 and slow seed 1 read 0.28
+and 0.42 mV at code 33 again.
 
 Clock tree of the calibration logic
 -----------------------------------

@@ -247,7 +247,8 @@ not built yet, or a run still misses, the row names the pending item.
        offset (one code apart at most in the CI run of 038b695); ``make
        cosim`` (``doc/cosim.rst``) ran the logic on the transistors for the
        worst seed of the trim table at each corner, where it chose the rule's
-       code in all three runs.
+       code in all three runs (tree of 73bb13a, and again on commit d43ad5e
+       with the 60-run table, fast seed 13 in place of seed 1).
    * - E2
      - A new user's first run, ``make demo``, took about two hours of one
        core before anything was drawn.

@@ -158,7 +158,7 @@ The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles 
 
 On the extracted first integrator the count starts again. Before the CI run of commit 7eee82d, the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24); that CI run added 872 cycles at tt and 760 at slow and at fast, and `make demo` of that commit 2096 at tt with its tone, none stopping. Then 30 trim runs of 384 cycles (`signoff sim` of `trim/trim.toml` on commit 51130e3, 2026-12-25, `doc/trim.rst`) ran 16 at tt and 7 at slow and at fast: one stopped, slow seed 7 in cycle 302 at the clock's rising edge. `make trim KEEP=doc/trim.rst` on commit 40f4c0d (2026-12-25) ran the other 30, 4 at tt and 13 at slow and at fast, eight at a time on the 8 cores in 91 minutes; a run that finished took 1369 to 1399 s at tt, 1405 to 1522 s at slow and 1151 to 1279 s at fast, about 3.6 / 3.8 / 3.1 s a cycle with eight runs sharing the machine. One stopped, tt seed 18 in cycle 199, again at the clock's rising edge. In all: one stop in 12,133 cycles at tt, one in 10,028 at slow and none in 10,062 at fast, against none in 10,000 at tt and 5,000 at slow and at fast that adoption asks, so chgtol 1e-16 is not adopted either; it stays the benches' setting because no other setting has run as far (design notes, "Stops on the extracted netlist").
 
-The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). The clean-clone CI run of commit 1575937 (2026-12-25), with nothing else on the machine, took 2687 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN; the transfer bench 2681 s at slow, 2430 s at tt and 2311 s at fast), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2712 s for `.ci/run`. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold. The clean-clone CI run of commit ddb0908 (2026-12-25), with nothing else on the machine, took 2541 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, the same figures), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2571 s for `.ci/run`. The clean-clone CI run of commit 038b695 (2026-12-25), the first with the calibration logic's benches and flow, took 2907 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, every row met but those pending), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2937 s for `.ci/run`, with the three `make cosim` runs sharing the machine throughout; the flow bench took about 3.5 minutes and the `cal` and `reset` benches under a minute. The clean-clone CI run of commit a96bcb8 (2026-12-25), the first with the model and agreement benches, took 2796 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2826 s for `.ci/run`, with one to four scratch simulations of other work sharing the machine. The transfer bench at slow set it (2668 s). The agreement bench took 2438 s at tt, 19 s of block runs and one transistor run of 744 cycles without a stop, and each of the model bench's 15 runs took 15 to 20 s. The whole run is about 190 core-minutes, so a machine with two cores would need about 95 minutes, over CI's 75 (pending row `ci_time`).
+The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). The clean-clone CI run of commit 1575937 (2026-12-25), with nothing else on the machine, took 2687 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN; the transfer bench 2681 s at slow, 2430 s at tt and 2311 s at fast), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2712 s for `.ci/run`. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold. The clean-clone CI run of commit ddb0908 (2026-12-25), with nothing else on the machine, took 2541 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, the same figures), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2571 s for `.ci/run`. The clean-clone CI run of commit 038b695 (2026-12-25), the first with the calibration logic's benches and flow, took 2907 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, every row met but those pending), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2937 s for `.ci/run`, with the three `make cosim` runs sharing the machine throughout; the flow bench took about 3.5 minutes and the `cal` and `reset` benches under a minute. The clean-clone CI run of commit a96bcb8 (2026-12-25), the first with the model and agreement benches, took 2796 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2826 s for `.ci/run`, with one to four scratch simulations of other work sharing the machine. The transfer bench at slow set it (2668 s). The agreement bench took 2438 s at tt, 19 s of block runs and one transistor run of 744 cycles without a stop, and each of the model bench's 15 runs took 15 to 20 s. The whole run is about 190 core-minutes, so a machine with two cores would need about 95 minutes, over CI's 75 (pending row `ci_time`). The clean-clone CI run of commit d43ad5e (2026-12-25), the first after all 60 trim runs, took 3359 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, 23 of 26 spec items, the same open items; faults 3 of 3), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 3391 s for `.ci/run`, with the three runs of `make cosim` sharing the machine throughout; the transfer bench at slow took 3168 s and the agreement bench 2924 s.
 
 ## Use
 
@@ -173,7 +173,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make model-docs` | runs `make demo`, then writes `doc/distortion.rst`, `doc/gain_sweep.rst` and `doc/model_spectrum.png` from its runs: 108 s on 8 cores (2026-12-25) |
 | `make spectrum` | runs the transistor spectrum bench at tt through `signoff sim` of `spectrum/spectrum.toml` (about two hours of one core) and draws `build/spectrum/spectrum_tt.png` |
 | `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three hours with the present setting (30 runs took 91 minutes, 2026-12-25); `make trim KEEP=doc/trim.rst` keeps the runs that table lists and simulates only the others; a run that stops is listed and fails the target |
-| `make cosim` | runs `sumtrim_cal` through d_cosim on the transistor modulator for the worst seed of the trim table at tt, slow and fast, side by side on three cores, and writes `doc/cosim.rst`: 6946 s (2026-12-25, with CI sharing the machine for its first hour) |
+| `make cosim` | runs `sumtrim_cal` through d_cosim on the transistor modulator for the worst seed of the trim table at tt, slow and fast, side by side on three cores, and writes `doc/cosim.rst`: 7309 s on commit d43ad5e (2026-12-25, with CI sharing the machine for its first 57 minutes; 6946 s on the tree of 73bb13a) |
 | `make flow-png` | runs the OpenROAD flow into `build/flow` and draws `doc/sumtrim_cal_routed.png`: 109 s on 2 cores (2026-12-25) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 2 minutes 8 seconds on 8 cores (2026-12-25); it exits non-zero while start-up misses at fast transistors and slow passives |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
