@@ -65,10 +65,11 @@ spectrum: setup layout
 # Write the table even when a run fails, so that a stop is listed, then fail.
 # With KEEP=doc/trim.rst the runs that table lists are kept, and only the others are simulated.
 trim: setup layout
+	tree=$$(git describe --always --dirty); \
 	rm -f build/trim_kept.rst; $(if $(KEEP),cp $(KEEP) build/trim_kept.rst || exit 1;) \
 	TRIM_KEEP=$(if $(KEEP),$(CURDIR)/build/trim_kept.rst) signoff sim trim/trim.toml trim -j 8 --out build/trim; \
 		status=$$?; \
-		$(PYTHON) doc/trim_table.py $(if $(KEEP),--keep build/trim_kept.rst) build/trim > build/trim.rst; \
+		$(PYTHON) doc/trim_table.py --commit $$tree $(if $(KEEP),--keep build/trim_kept.rst) build/trim > build/trim.rst; \
 		table=$$?; test -s build/trim.rst && cp build/trim.rst doc/trim.rst; \
 		test $$status -eq 0 -a $$table -eq 0
 

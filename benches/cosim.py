@@ -15,8 +15,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from sumtrim.bitstream import read_bits, read_wrdata  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
-from trim import (CLOCKED, FAILED, FINAL_WINDOW, FIRST_WINDOW, PERIOD, bit_weights, modulator_head,  # noqa: E402
-                  select_bits, subcircuit, table_runs, trim_of)
+from trim import (CLOCKED, FAILED, FINAL_WINDOW, FIRST_WINDOW, LEFT_OUT, PERIOD, bit_weights,  # noqa: E402
+                  modulator_head, select_bits, subcircuit, table_runs, trim_of)
 
 # reset, 64 cycles, six steps of 16 + 256 cycles, 40 cycles after DONE and the final window
 CYCLES = 1950
@@ -194,9 +194,10 @@ def main():
     weights = bit_weights(text, subcircuit(text, "sumtrim_int1"))
 
     # signoff sim runs seeds 1 to N, but only the corner's worst seed is simulated
-    if seed and int(seed) != worst_seed(corner):
+    worst = worst_seed(corner) if seed else None
+    if seed and int(seed) != worst:
         print(f"cosim: {corner} seed {seed} is not the worst seed of the trim table at {corner} "
-              f"(seed {worst_seed(corner)}), so it is not simulated")
+              f"(seed {worst}), {LEFT_OUT}")
         return
 
     # build the logic and write the deck

@@ -24,6 +24,8 @@ FINAL_WINDOW = 200
 PERIOD = 125e-9
 # a trim table whose runs this run of the bench keeps instead of simulating them again
 KEEP = "TRIM_KEEP"
+# how a bench's line for a seed that it leaves out ends, which the tables read
+LEFT_OUT = "so it is not simulated"
 TABLE_ROW = re.compile(r"(?m)^   \* - (tt|slow|fast)\n     - (\d+)\n((?:     - .*\n?)+)")
 
 
@@ -165,7 +167,7 @@ def main():
     corner, seed = os.environ.get("SIGNOFF_CORNER", ""), os.environ.get("SIGNOFF_SEED", "")
     if os.environ.get(KEEP) and seed:
         if (corner, int(seed)) in table_runs(Path(os.environ[KEEP]).read_text()):
-            print(f"trim: {corner} seed {seed} is kept from {os.environ[KEEP]}, so it is not simulated")
+            print(f"trim: {corner} seed {seed} is kept from {os.environ[KEEP]}, {LEFT_OUT}")
             return
     cycles = LEAD_IN + FIRST_WINDOW + SETTLE + FINAL_WINDOW - 1
 

@@ -8,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rst import list_table, read_figures  # noqa: E402
+from trim import LEFT_OUT  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "rule_code", "offset_signed_mv", "offset_mv", "done_us", "s_per_cycle")
@@ -82,7 +84,7 @@ def main():
     # header
     seeds = {}
     for corner, seed, _values, reason in table:
-        if not reason.endswith("so it is not simulated"):
+        if not reason.endswith(LEFT_OUT):
             seeds.setdefault(corner, []).append(seed)
 
     def named(found):
@@ -121,7 +123,7 @@ def main():
     rows, stops, skipped, worst, differ = [], [], [], {}, 0
     for corner, seed, values, reason in table:
         name = "nominal" if seed == 0 else str(seed)
-        if values is None and reason.endswith("so it is not simulated"):
+        if values is None and reason.endswith(LEFT_OUT):
             skipped.append(f"{corner} seed {name}")
             continue
         if values is None:

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rst import read_figures  # noqa: E402
-from trim import table_runs  # noqa: E402
+from trim import LEFT_OUT, table_runs  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "untrimmed_mv", "predicted_mv", "offset_signed_mv", "offset_mv")
@@ -95,6 +95,15 @@ def kept_runs(path):
     return kept
 
 
+def setting_at(commit):
+    """The solver setting in benches/trim.py at a commit."""
+    shown = subprocess.run(["git", "show", f"{commit}:benches/trim.py"], cwd=ROOT, capture_output=True, text=True)
+    setting = SETTING.search(shown.stdout) if not shown.returncode else None
+    if not setting:
+        raise SystemExit(f"trim_table: no solver setting in benches/trim.py at {commit}")
+    return setting[0]
+
+
 def same_circuits(commits):
     """Whether the circuits, the fixture and the solver setting are the same at every commit."""
     first = commits[0]
@@ -104,16 +113,7 @@ def same_circuits(commits):
             raise SystemExit(f"trim_table: git cannot compare commits {first} and {other}")
         if result.returncode:
             return False
-        settings = []
-        for commit in (first, other):
-            shown = subprocess.run(["git", "show", f"{commit}:benches/trim.py"], cwd=ROOT, capture_output=True,
-                                   text=True)
-            if shown.returncode or not SETTING.search(shown.stdout):
-                raise SystemExit(f"trim_table: no solver setting in benches/trim.py at {commit}")
-            settings.append(SETTING.search(shown.stdout)[0])
-        if settings[0] != settings[1]:
-            return False
-    return True
+    return len({setting_at(commit) for commit in commits}) == 1
 
 
 def commit():
@@ -130,13 +130,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("builds", nargs="+", type=Path, help="run folders of signoff sim of trim/trim.toml")
     parser.add_argument("--keep", type=Path, help="an earlier table whose runs the bench did not simulate again")
+    parser.add_argument("--commit", help="the tree the runs simulated (default: the last commit of a circuit or bench)")
     args = parser.parse_args()
-    made = runs(args.builds, commit(), date.today().isoformat())
+    made = runs(args.builds, args.commit or commit(), date.today().isoformat())
 
     # a run the bench left out stands as the kept table has it
     kept = kept_runs(args.keep) if args.keep else {}
     for key, run in list(made.items()):
-        left_out = run[3] is None and "so it is not simulated" in run[4]
+        left_out = run[3] is None and LEFT_OUT in run[4]
         if key in kept and not left_out:
             raise SystemExit(f"trim_table: {key[0]} seed {key[1]} ran again though {args.keep} keeps it")
         if key not in kept and left_out:
