@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test pytest layout gds layout-png flow-png signoff demo model-docs spectrum trim cosim crossings clean
+.PHONY: all setup test pytest layout gds layout-png flow-png signoff demo model-docs spectrum setting trim cosim crossings clean
 
 all: test
 
@@ -34,13 +34,24 @@ gds:
 layout-png:
 	$(PYTHON_EXE) doc/layout_png.py build/layout/sumtrim_int1.gds doc/sumtrim_int1_layout.png
 
+# Print each run's wall time and the CPU time of all it started, in core-minutes, so that
+# the time on a machine with fewer cores can be told.
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		echo "signoff wall time for $$config: $$(( $$(date +%s) - start )) s"; \
+		$(PYTHON) -c "$$TIMED" signoff run $$config || exit 1; \
 	done
+
+define TIMED
+import resource, subprocess, sys, time
+start = time.monotonic()
+status = subprocess.run(sys.argv[1:]).returncode
+used = resource.getrusage(resource.RUSAGE_CHILDREN)
+print(f"signoff wall time for {sys.argv[-1]}: {time.monotonic() - start:.0f} s, "
+      f"CPU time {(used.ru_utime + used.ru_stime) / 60:.1f} core-minutes", flush=True)
+sys.exit(status)
+endef
+export TIMED
 
 # the calibration logic through the OpenROAD flow into build/flow, and its picture in doc/
 flow-png:
@@ -60,6 +71,12 @@ model-docs: demo
 # the transistor spectrum bench at tt and its plot, build/spectrum/spectrum_tt.png
 spectrum: setup layout
 	$(PYTHON) benches/demo.py transistors
+
+# the restart and the adopted setting against the safe one, at the three corners and, for the
+# restart, at a mismatch sample; the spread of each long figure from the model
+setting: setup layout
+	signoff sim setting/setting.toml restart parting spread --corner tt,slow,fast --out build/setting
+	signoff sim setting/setting.toml restart --corner tt --samples 1 --out build/setting_sample
 
 # the trimmed offset over 20 seeds at three corners, outside CI, and its table
 # Write the table even when a run fails, so that a stop is listed, then fail.

@@ -1,7 +1,6 @@
 """Model against transistors at three DC inputs."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,51 +11,15 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from blockruns import measure  # noqa: E402
-from sumtrim.bitstream import read_bits, select  # noqa: E402
+from segments import RunError, print_cost  # noqa: E402
 from sumtrim.model import Parameters, simulate  # noqa: E402
 from sumtrim.sinc2 import sinc2_mean  # noqa: E402
-from transfer_post import INPUTS, LEAD_IN, WINDOW  # noqa: E402
-from trim import CLOCKED, FAILED, PERIOD, modulator_head  # noqa: E402
+from transfer import INPUTS, LEAD_IN, WINDOW, transistor_means  # noqa: E402
 
 # The transistors leave RST at cycle 8, so their window opens 41 cycles after it;
 # the model starts from the reset state at its cycle 0.
 RESET_CYCLES = 8
 MODEL_LEAD_IN = LEAD_IN - RESET_CYCLES
-
-
-def transistor_deck(header, netlist):
-    """The transfer bench's modulator and setting, one run through the three inputs."""
-    stop = (LEAD_IN + WINDOW - 1) * PERIOD
-    runs = "\n".join(
-        f"alterparam vin_dc = {level}\nreset\nrun\nwrdata bit_{name}.txt v(bit)"
-        for name, level in INPUTS.items())
-    return f"""{modulator_head("sumtrim agreement, transistor half", header, netlist, cal=0)}
-{CLOCKED}
-.save v(bit)
-.tran 125n {stop:.6e}
-.control
-{runs}
-.endc
-.end
-"""
-
-
-def transistor_means(folder, header, netlist, vdd):
-    """Run the transistor deck and return the 200-cycle sinc2 mean at each input."""
-    (folder / "transistors.sp").write_text(transistor_deck(header, netlist))
-    print(f"agree: transistors, {len(INPUTS)} inputs of {LEAD_IN + WINDOW} cycles", flush=True)
-    result = subprocess.run(["ngspice", "-b", "transistors.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "transistors.log").write_text(log)
-    trouble = FAILED.search(log)
-    if result.returncode or trouble:
-        raise SystemExit(f"agree: ngspice failed ({trouble[0] if trouble else result.returncode}), see {folder}/transistors.log")
-
-    means = {}
-    for name in INPUTS:
-        bits = select(read_bits(folder / f"bit_{name}.txt", vdd, skip=LEAD_IN), 0, WINDOW)
-        means[name] = sinc2_mean(bits, WINDOW)
-    return means
 
 
 def model_means(params, seed):
@@ -81,7 +44,10 @@ def main():
         print(f"agree: {line}")
 
     model = model_means(params, seed)
-    transistors = transistor_means(folder, header, netlist, vdd)
+    try:
+        transistors, runs = transistor_means(folder, header, netlist, vdd, "agree")
+    except RunError as error:
+        raise SystemExit(f"agree: {error}") from None
 
     # compare
     worst = 0.0
@@ -91,6 +57,7 @@ def main():
         print(f"model_mean_{name} = {model[name]:.5f}")
         worst = max(worst, 100 * abs(model[name] - transistors[name]))
     print(f"error_pct = {worst:.4f}")
+    print_cost(runs, "agree")
     return 0
 
 

@@ -584,7 +584,7 @@ wrdata ph2.txt v(xint1.summ) v(xint1.sump)
         ports, _ = self.cell(cell)
         _, top = subcircuit(self.path_of("cells/sumtrim.spice").read_text(), "sumtrim", "cells/sumtrim.spice")
         nodes = {port: port for port in ports}
-        nodes.update(vss="0")
+        nodes.update(vss="0", rst="0")
         return "\n".join([
             f".param vcmi={self.vcmi:.6g}",
             "vdd vdd 0 {vdd}",
@@ -715,7 +715,7 @@ wrdata gate.txt v(inm) v(inp)
                           for key, value in loads.items())
         ports, _ = self.cell("sumtrim_ota1")
         nodes = {port: port for port in ports}
-        nodes.update(vss="0")
+        nodes.update(vss="0", rst="0")
         deck = self.deck_head("sumtrim first OTA loop with its integrator loads") + \
             f".param vcmi={self.vcmi:.6g}\n.param {values}\n.include {self.path_of('benches/stb_loop.inc')}\n" \
             f"{instance('xdut', ports, nodes, 'sumtrim_ota1')}\n.end\n"
@@ -808,7 +808,7 @@ wrdata noise.txt inoise_spectrum
         """Integration time of the first integrator from the phase generator's edges."""
         ports, _ = self.cell("sumtrim_phases")
         nodes = {port: port for port in ports}
-        nodes.update(vss="0")
+        nodes.update(vss="0", rst="0")
         fixture = self.path_of("benches/modulator.inc").read_text()
         clock = fixture_lines(fixture, ["vclk", "rclk"], "benches/modulator.inc")
         loads = re.findall(r"(?im)^c\d+\s+\w+\s+0\s+\S+\s*$", self.path_of("benches/phases.sp").read_text())
@@ -855,7 +855,7 @@ wrdata edges.txt v(ph2) v(dp)
         """The comparator's offset from a bisection of single decisions."""
         ports, _ = self.cell("sumtrim_comp")
         nodes = {port: port for port in ports}
-        nodes.update(vss="0")
+        nodes.update(vss="0", rst="0")
         deck = self.deck_head("sumtrim comparator offset") + f"""vdd vdd 0 {{vdd}}
 vstb stb 0 pulse(0 {{vdd}} 2n 0.1n 0.1n 40n 100n)
 vinp inps 0 {{vdd/2}}

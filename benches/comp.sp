@@ -7,7 +7,7 @@ vddc vddc 0 {vdd}
 * Clock and strobe from the phase generator
 vclk clks 0 pulse(0 {vdd} 10n 0.1n 0.1n 62.4n 125n)
 rclk clks clk 50
-xph clk q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd 0 sumtrim_phases
+xph clk 0 q qb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd 0 sumtrim_phases
 c1 ph1 0 0.25p
 c2 ph1b 0 0.25p
 c3 ph2 0 0.25p

@@ -15,8 +15,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from sumtrim.bitstream import read_bits, read_wrdata  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
-from trim import (CLOCKED, FAILED, FINAL_WINDOW, FIRST_WINDOW, LEFT_OUT, PERIOD, bit_weights,  # noqa: E402
-                  modulator_head, select_bits, subcircuit, table_runs, trim_of)
+from segments import FAILED, FINE, PERIOD, SAFE, modulator_head  # noqa: E402
+from trim import (FINAL_WINDOW, FIRST_WINDOW, LEFT_OUT, bit_weights, select_bits, subcircuit,  # noqa: E402
+                  table_runs, trim_of)
 
 # reset, 64 cycles, six steps of 16 + 256 cycles, 40 cycles after DONE and the final window
 CYCLES = 1950
@@ -26,6 +27,11 @@ AFTER_DONE = 40
 STEP_WINDOW = 256
 NO_TRIM = 32
 TRIM_TABLE = ROOT / "doc" / "trim.rst"
+# The logic's state lives in Icarus, so a stopped run cannot resume from node voltages and
+# is run whole again, once, with a short maximum step (0 keeps ngspice's own).
+MAX_STEPS = (0.0, FINE.max_step)
+STOP_TIME = re.compile(r"(?i)timestep too small; time = ([-\d.eE+]+)")
+BLAMED = re.compile(r'trouble with (\w+) "?([^"\n]+)')
 
 # the fixture's sources that the logic replaces
 REPLACED = ("vrst", "vcal", "vt0", "vt1", "vt2", "vt3", "vt4", "vt5")
@@ -101,23 +107,118 @@ def code_of(levels):
     return sum((levels[:, column] > 0).astype(int) << (5 - column) for column in range(6))
 
 
-def run_figures(log, seconds, cycles):
-    """Cost of the run from ngspice's own counts."""
+def run_counts(log):
+    """ngspice's own counts of a run, None for each it did not print."""
     counts = {}
     for name, pattern in (("iterations", r"Transient iterations = (\d+)"),
                           ("accepted", r"Accepted timepoints = (\d+)"),
                           ("rejected", r"Rejected timepoints = (\d+)"),
                           ("analysis_s", r"Transient analysis time = ([\d.eE+-]+)")):
         match = re.search(pattern, log)
-        if not match:
-            raise SystemExit(f"cosim: ngspice printed no '{pattern.split(' =')[0]}'")
-        counts[name] = float(match[1])
+        counts[name] = float(match[1]) if match else None
+    return counts
+
+
+def run_figures(log, seconds, cycles, stopped_logs=()):
+    """Cost of the finished run from ngspice's own counts, and its iterations with the stopped runs'."""
+    counts = run_counts(log)
+    for name, value in counts.items():
+        if value is None:
+            raise SystemExit(f"cosim: ngspice printed no {name} count")
     print(f"cycles = {cycles}")
     print(f"wall_s = {seconds:.0f}")
     print(f"analysis_s = {counts['analysis_s']:.0f}")
     print(f"s_per_cycle = {counts['analysis_s'] / cycles:.3f}")
     print(f"iterations_per_cycle = {counts['iterations'] / cycles:.0f}")
     print(f"points_per_cycle = {(counts['accepted'] + counts['rejected']) / cycles:.0f}")
+
+    # A stopped run that printed no count leaves the total unknown, so the figure is left out.
+    iterations = [counts["iterations"]] + [run_counts(stopped)["iterations"] for stopped in stopped_logs]
+    if None in iterations:
+        print("cosim: a stopped run printed no iteration count, so no iterations_with_reruns_per_cycle")
+    else:
+        print(f"iterations_with_reruns_per_cycle = {sum(iterations) / cycles:.0f}")
+
+
+def stop_of(log, returncode):
+    """Where ngspice stopped a run and why, or an empty string for a run that finished."""
+    found = FAILED.search(log)
+    if not found and not returncode:
+        return ""
+    stop, blamed = STOP_TIME.search(log), BLAMED.search(log)
+    if stop:
+        when = float(stop[1])
+        cycle = int(when / PERIOD)
+        trouble = (f"timestep too small at {when * 1e6:.3f} us, cycle {cycle} "
+                   f"({when * 1e9 - cycle * PERIOD * 1e9:.2f} ns into it)")
+    else:
+        trouble = found[0].strip() if found else f"ngspice exited with {returncode}"
+    return trouble + (f", {blamed[1]} {blamed[2].strip()}" if blamed else "")
+
+
+def described(max_step):
+    """The safe setting's name, with the maximum step where one is given."""
+    return f"the {SAFE.name} setting" + (f" with a {max_step * 1e9:g} ns step" if max_step else "")
+
+
+def write_deck(head, vdd, probes, cycles, max_step):
+    """The co-simulation deck at the safe setting, with ngspice's own maximum step where max_step is 0."""
+    step = f" 0 {max_step:g}" if max_step else ""
+    return f"""{head}
+
+{logic_lines(vdd)}
+
+{SAFE.option}
+.save {probes}
+.tran 125n {cycles * PERIOD:.6e}{step}
+.control
+* An XSPICE instance makes ngspice tighten trtol from 7 to 1, which doubles the points
+* a cycle; keep 7, ngspice's default, which the safe setting of the other benches uses.
+set xtrtol=7
+run
+rusage all
+wrdata cosim.txt {probes}
+.endc
+.end
+"""
+
+
+def simulate(folder, head, vdd, probes, cycles):
+    """Run the deck whole at each maximum step in turn until one finishes."""
+    stopped_logs = []
+    for attempt, max_step in enumerate(MAX_STEPS):
+        for output in ("cosim.txt", "logic.txt"):
+            (folder / output).unlink(missing_ok=True)
+        (folder / "cosim.sp").write_text(write_deck(head, vdd, probes, cycles, max_step))
+        start = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, capture_output=True, text=True)
+        seconds = time.monotonic() - start
+        log = result.stdout + result.stderr
+        (folder / "cosim.log").write_text(log)
+
+        # fail at once where ngspice tightened trtol, since a shorter step does not undo it
+        tightened = re.search(r"Reducing trtol.*", log)
+        if tightened:
+            raise SystemExit(f"cosim: ngspice failed ({tightened[0]}), see {folder}/cosim.log")
+
+        # finish, or keep a stopped run's deck and log and go on to the next step
+        trouble = stop_of(log, result.returncode)
+        if not trouble:
+            print(f"cosim: finished at {described(max_step)}", flush=True)
+            print(f"max_step_ns = {max_step * 1e9:g}")
+            print(f"reruns = {attempt}")
+            run_figures(log, seconds, cycles, stopped_logs)
+            return
+        if attempt + 1 == len(MAX_STEPS):
+            raise SystemExit(f"cosim: ngspice stopped the run at {described(max_step)} too ({trouble}), "
+                             f"see {folder}/cosim.log")
+        kept = "cosim_safe"
+        for suffix in ("sp", "log"):
+            (folder / f"cosim.{suffix}").rename(folder / f"{kept}.{suffix}")
+        stopped_logs.append(log)
+        print(f"cosim: ngspice stopped the run at {described(max_step)} ({trouble}), kept as {kept}.sp "
+              f"and {kept}.log", flush=True)
+        print(f"cosim: running it whole again at {described(MAX_STEPS[attempt + 1])}", flush=True)
 
 
 def check_bits(folder, bits, first):
@@ -200,40 +301,14 @@ def main():
               f"(seed {worst}), {LEFT_OUT}")
         return
 
-    # build the logic and write the deck
+    # build the logic and the deck's head
     compile_logic(folder)
     probes = " ".join(f"v({name})" for name in ("bit", *OUTPUTS, *PLATES))
     head = modulator_head("sumtrim calibration co-simulation", header, netlist, cal=1, fixture=fixture())
-    deck = f"""{head}
 
-{logic_lines(vdd)}
-
-{CLOCKED}
-.save {probes}
-.tran 125n {cycles * PERIOD:.6e}
-.control
-* An XSPICE instance makes ngspice tighten trtol from 7 to 1, which doubles the points
-* a cycle; keep 7, the setting of every other clocked bench.
-set xtrtol=7
-run
-rusage all
-wrdata cosim.txt {probes}
-.endc
-.end
-"""
-
-    # run it once; a run that ngspice stops fails the bench
+    # run it whole, and once more with a short step if ngspice stops it
     print(f"cosim: {corner} seed {seed or 'nominal'}, {cycles} cycles", flush=True)
-    (folder / "cosim.sp").write_text(deck)
-    start = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, capture_output=True, text=True)
-    seconds = time.monotonic() - start
-    log = result.stdout + result.stderr
-    (folder / "cosim.log").write_text(log)
-    trouble = FAILED.search(log) or re.search(r"Reducing trtol.*", log)
-    if result.returncode or trouble:
-        raise SystemExit(f"cosim: ngspice failed ({trouble[0] if trouble else result.returncode}), see {folder}/cosim.log")
-    run_figures(log, seconds, cycles)
+    simulate(folder, head, vdd, probes, cycles)
 
     # read the logic's outputs and BIT once a cycle
     columns = np.column_stack([read_bits(folder / "cosim.txt", vdd, vector=index) for index in range(1, 10)])

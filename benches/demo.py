@@ -66,7 +66,7 @@ def model(folder):
 
 def transistors(folder):
     """Run the transistor spectrum bench at tt and draw it."""
-    signoff_sim("spectrum/spectrum.toml", "spectrum", "tt", folder)
+    signoff_sim("signoff/sumtrim.toml", "spectrum", "tt", folder)
     found = sorted((folder / "spec" / "spectrum").rglob("bit.txt"))
     if len(found) != 1:
         raise SystemExit(f"demo: expected one bit.txt under {folder / 'spec' / 'spectrum'}, found {len(found)}")

@@ -22,15 +22,19 @@ vclk clks 0 pulse(0 {vdd} 31.25n 100p 100p 62.4n 125n)
 rclk clks clk 50
 
 * reset for 8 cycles, released at the end of a ph2
-vrst rsts 0 pwl(0 {vdd} 1020n {vdd} 1020.1n 0)
+* A run resumed from a kept state after the release (resumed = 1) holds RST low and moves
+* its edge beyond the run, so that it adds no breakpoint.
+vrst rsts 0 pwl(0 {vdd*(1-resumed)} {1020n+resumed} {vdd*(1-resumed)} {1020.1n+resumed} 0)
 rrst rsts rst 50
 vcal cals 0 {cal*vdd}
 rcal cals cal 50
 
-* differential input in units of full scale (0.7 V)
-vinp inps 0 dc 0 sin({vdd/2+0.35*vin_dc} {0.35*vin_amp} {vin_bin*8e6/2048} 0)
+* differential input in units of full scale (0.7 V), the tone starting at phase degrees
+* A resumed run solves its operating point at the inputs' level at its start, not at 0 V.
+.param vin_start = {0.35*(vin_dc+vin_amp*sin(phase*0.017453292519943295))}
+vinp inps 0 dc {resumed*(vdd/2+vin_start)} sin({vdd/2+0.35*vin_dc} {0.35*vin_amp} {vin_bin*8e6/2048} 0 0 {phase})
 rinp inps inp 50
-vinn inns 0 dc 0 sin({vdd/2-0.35*vin_dc} {-0.35*vin_amp} {vin_bin*8e6/2048} 0)
+vinn inns 0 dc {resumed*(vdd/2-vin_start)} sin({vdd/2-0.35*vin_dc} {-0.35*vin_amp} {vin_bin*8e6/2048} 0 0 {phase})
 rinn inns inn 50
 
 * offset-binary trim code

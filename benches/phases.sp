@@ -10,7 +10,7 @@ rbit bits bit 50
 vbitb bitbs 0 pulse({vdd} 0 30n 0.1n 0.1n 124.9n 250n)
 rbitb bitbs bitb 50
 
-xph clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd 0 sumtrim_phases
+xph clk 0 bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd 0 sumtrim_phases
 
 * Switch gate loads
 c1 ph1 0 0.25p

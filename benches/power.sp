@@ -1,5 +1,5 @@
 sumtrim power, clocked, idle input
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal=0 code=32 powerup=0
+.param vin_dc=0 vin_amp=0 vin_bin=5 cal=0 code=32 powerup=0 resumed=0 phase=0
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc

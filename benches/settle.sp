@@ -44,7 +44,7 @@ vcode3 trim3 0 0
 vcode4 trim4 0 0
 
 * first integrator with its real neighbours
-xphases clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd 0 sumtrim_phases
+xphases clk rst bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd 0 sumtrim_phases
 xint1 inp inn v1p v1n v2p v2n topp topn vcm vcmi vrefp vrefn ibias
 + cal calb rst rstb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb vdd 0 sumtrim_int1
 xint2 v1p v1n v2p v2n vcm vcmi vrefp vrefn ibias

@@ -1,5 +1,5 @@
 sumtrim start-up from a supply ramp
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal=0 code=32 powerup=1
+.param vin_dc=0 vin_amp=0 vin_bin=5 cal=0 code=32 powerup=1 resumed=0 phase=0
 .include cells/sumtrim_int2.spice
 .include cells/sumtrim.spice
 .include benches/modulator.inc

@@ -2,17 +2,17 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from segments import PERIOD, RunError, modulator_head, modulator_run, print_cost  # noqa: E402
 from sumtrim.bitstream import read_bits, select  # noqa: E402
 from sumtrim.sinc2 import offset_mv, sinc2_mean  # noqa: E402
 
-FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|interrupted due to error")
 # RST for 8 cycles and 40 more, as the start-up row needs
 LEAD_IN = 49
 # A 128-cycle sinc2 mean reads the code-32 offset to within 0.93 LSB in the ideal loop
@@ -21,28 +21,11 @@ LEAD_IN = 49
 FIRST_WINDOW = 128
 SETTLE = 8
 FINAL_WINDOW = 200
-PERIOD = 125e-9
 # a trim table whose runs this run of the bench keeps instead of simulating them again
 KEEP = "TRIM_KEEP"
 # how a bench's line for a seed that it leaves out ends, which the tables read
 LEFT_OUT = "so it is not simulated"
 TABLE_ROW = re.compile(r"(?m)^   \* - (tt|slow|fast)\n     - (\d+)\n((?:     - .*\n?)+)")
-
-
-# the one clocked setting of every modulator deck that a bench writes
-CLOCKED = ".option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12"
-FIXTURE = f".include {ROOT}/benches/modulator.inc"
-
-
-def modulator_head(title, header, netlist, cal, fixture=FIXTURE):
-    """A modulator deck's first lines: kit, cells, code 32 and no input, then the fixture."""
-    return f"""{title}
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/sumtrim_int2.spice
-.include {ROOT}/cells/sumtrim.spice
-.param vin_dc=0 vin_amp=0 vin_bin=5 cal={cal} code=32 powerup=0
-{fixture}"""
 
 
 def cmim_of(line):
@@ -110,28 +93,6 @@ def select_bits(mean_at_32, weights):
     return bits
 
 
-def control(weights, vdd):
-    """The deck's search: the same rule in ngspice's own language, applied in the run."""
-    first, last = LEAD_IN, LEAD_IN + FIRST_WINDOW - 1
-    half = FIRST_WINDOW // 2
-    lines = [
-        f"stop when time > {last * PERIOD:.6e}",
-        "run",
-        f"let seg = v(bit)[{first},{last}]",
-        f"let sgn = 2*(seg gt {vdd / 2}) - 1",
-        f"let k = vector({FIRST_WINDOW})",
-        f"let mean32 = mean(({half} - abs(k - {half}))*sgn)*{FIRST_WINDOW}/{half * half}",
-        "let b0 = 0", "let b1 = 0", "let b2 = 0", "let b3 = 0", "let b4 = 0", "let b5 = 1",
-    ]
-    trim = " + ".join(f"b{bit}*{weights[bit]:.8e}" for bit in range(5)) + f" - (1-b5)*{weights[5]:.8e}"
-    for bit in range(5, -1, -1):
-        lines += [f"let b{bit} = 1", f"if mean32 + {trim} > 0", f"  let b{bit} = 0", "end"]
-    for bit in range(6):
-        lines += [f"let level = b{bit}*{vdd}", f"alter vt{bit} = $&level"]
-    lines += ["delete all", "resume", "print mean32 b0 b1 b2 b3 b4 b5", "wrdata bits.txt v(bit)"]
-    return "\n".join(lines)
-
-
 def table_runs(text):
     """Each run in a trim table (doc/trim_table.py's page): (corner, seed) to its cells.
 
@@ -170,36 +131,25 @@ def main():
             print(f"trim: {corner} seed {seed} is kept from {os.environ[KEEP]}, {LEFT_OUT}")
             return
     cycles = LEAD_IN + FIRST_WINDOW + SETTLE + FINAL_WINDOW - 1
+    print(f"trim: {corner or 'nominal'} seed {seed or '-'}, {cycles} cycles", flush=True)
 
-    # write the deck: code 32, the search, then the selected code
-    deck = f"""{modulator_head("sumtrim offset trim", header, netlist, cal=1)}
-{CLOCKED}
-.save v(bit)
-.tran 125n {cycles * PERIOD:.6e}
-.control
-{control(weights, vdd)}
-.endc
-.end
-"""
-
-    # run it once; a run that ngspice stops fails the bench
-    print(f"trim: {cycles + 1} cycles", flush=True)
-    (folder / "trim.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "trim.log").write_text(log)
-    trouble = FAILED.search(log)
-    if result.returncode or trouble:
-        raise SystemExit(f"trim: ngspice failed ({trouble[0] if trouble else result.returncode}), see {folder}/trim.log")
-
-    # check the deck's choice against the same rule here
+    # run code 32 to the end of the first window, select, then run the selected code
+    run = modulator_run(folder / "run", netlist)
+    selection = LEAD_IN + FIRST_WINDOW - 1
+    try:
+        run.advance(selection, lambda start: modulator_head("sumtrim offset trim", header, netlist, start, cal=1))
+        run.write_bits(folder / "bits.txt")
+        mean_at_32 = sinc2_mean(select(read_bits(folder / "bits.txt", vdd, skip=LEAD_IN), 0, FIRST_WINDOW),
+                                FIRST_WINDOW)
+        chosen = select_bits(mean_at_32, weights)
+        code = sum(bit << index for index, bit in enumerate(chosen))
+        print(f"trim: code {code} from a code-32 mean of {offset_mv(mean_at_32):+.3f} mV", flush=True)
+        run.advance(cycles, lambda start: modulator_head("sumtrim offset trim", header, netlist, start, cal=1,
+                                                         code=code))
+    except RunError as error:
+        raise SystemExit(f"trim: {error}") from None
+    run.write_bits(folder / "bits.txt")
     bits = read_bits(folder / "bits.txt", vdd, skip=LEAD_IN)
-    mean_at_32 = sinc2_mean(select(bits, 0, FIRST_WINDOW), FIRST_WINDOW)
-    chosen = select_bits(mean_at_32, weights)
-    applied = [int(round(float(re.search(rf"(?m)^b{bit}\s*=\s*(\S+)", log)[1]))) for bit in range(6)]
-    if chosen != applied:
-        raise SystemExit(f"trim: the deck applied bits {applied}, the rule gives {chosen}")
-    code = sum(bit << index for index, bit in enumerate(chosen))
 
     # measure at the selected code
     final = select(bits, FIRST_WINDOW + SETTLE, FINAL_WINDOW)
@@ -212,6 +162,7 @@ def main():
     print(f"lsb_mv = {offset_mv(weights[0]):.4f}")
     print(f"span_low_mv = {offset_mv(trim_of([0] * 6, weights)):.3f}")
     print(f"span_high_mv = {offset_mv(trim_of([1] * 6, weights)):.3f}")
+    print_cost([run], "trim")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ xicn calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 xicp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * clock phases and DAC steering
-xphases clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss sumtrim_phases
+xphases clk rst bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss sumtrim_phases
 
 * loop
 xint1 inp inn v1p v1n v2p v2n topp topn vcm vcmi vrefp vrefn ibias

@@ -1,6 +1,6 @@
 * sumtrim phase generator
 
-.subckt sumtrim_phases clk bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss
+.subckt sumtrim_phases clk rst bit bitb ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db dp dpb dn dnb stb vdd vss
 
 * Clock inverter
 xclkn clkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1    $ drives one gate and the phase 2 start gate
@@ -75,10 +75,14 @@ xdnbp dnb dn vdd vdd sg13_lv_pmos w=5u l=0.13u ng=1
 
 * Comparator strobe
 * Strobe with the phase 1 start gate, as soon as ph2d has shut the steering gates and while
-* the second integrator holds its output, and release it with the clock.
+* the second integrator holds its output, and release it with the clock. RST holds the
+* strobe low, so the latch stays in reset while the integrators are held: a decision on
+* reset outputs is void, and at the slow corner it regenerates for several nanoseconds.
 xs3bn s3b g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xs3bp s3b g1 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xstbn stb s3b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ about 10 fF of strobe load
-xstbp stb s3b vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xstbr stb rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1     $ holds the strobe low in reset
+xstbq stbq rst vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ on the supply side, so stbq is held outside reset
+xstbp stb s3b stbq vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ twice 1.2u in series keeps the strobe's rise
 
 .ends sumtrim_phases

@@ -1,5 +1,6 @@
 """Co-simulation table: every run of the cosim bench from a signoff sim of cosim/cosim.toml."""
 
+import re
 import subprocess
 import sys
 import tomllib
@@ -11,10 +12,13 @@ sys.path.insert(0, str(ROOT / "doc"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from rst import list_table, read_figures  # noqa: E402
+from segments import FINE, SAFE  # noqa: E402
 from trim import LEFT_OUT  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 FIGURES = ("code", "rule_code", "offset_signed_mv", "offset_mv", "done_us", "s_per_cycle")
+# what the Setting column shows for a run from before the bench printed max_step_ns
+UNRECORDED = f"{SAFE.name}, not recorded"
 
 
 def limit():
@@ -26,11 +30,21 @@ def limit():
     raise SystemExit("cosim_table: no row offset_trimmed in signoff/sumtrim.limits.toml")
 
 
+def setting_of(text):
+    """The setting that finished a run, from its max_step_ns figure."""
+    match = re.search(r"(?m)^max_step_ns = (\S+)$", text)
+    if not match:
+        return UNRECORDED
+    step = float(match[1])
+    return f"{SAFE.name}, {step:g} ns step" if step else SAFE.name
+
+
 def read_run(folder):
     """The figures of one run and where its rule's code came from, or the reason it printed none."""
     values, reason, text = read_figures(folder, FIGURES, "cosim.log")
     if values is not None:
         values["rule_from"] = "this run" if "rule from this run's code-32 window" in text else "trim table"
+        values["setting"] = setting_of(text)
     return values, reason
 
 
@@ -114,13 +128,17 @@ def main():
         "through 50 ohm. The rule's code is the trim bench's rule applied to the 128-cycle",
         "sinc2 mean at code 32 that starts 40 cycles after RST falls in the same run, or the",
         "trim table's code for that seed where a run has no such window. The solver setting is",
-        "that of benches/trim.py at that commit, with the truncation tolerance kept at its",
-        "default where ngspice would tighten it for the XSPICE instances.",
+        "the safe setting of the long benches (SAFE in benches/segments.py), with the truncation",
+        "tolerance kept at its default where ngspice would tighten it for the XSPICE instances.",
+        "Because the logic's state cannot be restored from node voltages, a run that ngspice",
+        f"stops is run whole once more at the same setting with a {FINE.max_step * 1e9:g} ns maximum step.",
+        "The Setting column names the setting that finished each run. It reads",
+        f'"{UNRECORDED}" for a run from before the bench printed its setting.',
         "",
     ]
 
     # one row a run
-    rows, stops, skipped, worst, differ = [], [], [], {}, 0
+    rows, stops, skipped, worst, differ, rerun = [], [], [], {}, 0, 0
     for corner, seed, values, reason in table:
         name = "nominal" if seed == 0 else str(seed)
         if values is None and reason.endswith(LEFT_OUT):
@@ -128,15 +146,16 @@ def main():
             continue
         if values is None:
             stops.append((corner, name, reason))
-            rows.append([corner, name, "", "", "", reason])
+            rows.append([corner, name, "", "", "", "", reason])
             continue
         rows.append([corner, name, f"{values['code']:.0f}", f"{values['rule_code']:.0f}", values["rule_from"],
-                     f"{values['offset_signed_mv']:+.3f}"])
+                     values["setting"], f"{values['offset_signed_mv']:+.3f}"])
         differ += values["code"] != values["rule_code"]
+        rerun += values["setting"] not in (SAFE.name, UNRECORDED)
         if values["offset_mv"] > worst.get(corner, (-1.0, ""))[0]:
             worst[corner] = (values["offset_mv"], name)
-    out += list_table(["Corner", "Seed", "Logic's code", "Rule's code", "Rule from", "Offset at the logic's code (mV)"],
-                      rows)
+    out += list_table(["Corner", "Seed", "Logic's code", "Rule's code", "Rule from", "Setting",
+                       "Offset at the logic's code (mV)"], rows)
 
     # summary
     finished = len(table) - len(stops) - len(skipped)
@@ -151,8 +170,11 @@ def main():
     if stops:
         out.append(f"Runs that printed no offset ({len(stops)}): "
                    + ", ".join(f"{corner} seed {seed} ({reason})" for corner, seed, reason in stops) + ".")
-    else:
+    elif not rerun:
         out.append("Every simulated run finished without a solver stop.")
+    if rerun:
+        out.append(f"Of the {finished} runs that finished, {rerun} finished only when run again with the "
+                   f"{FINE.max_step * 1e9:g} ns step.")
     if skipped:
         out += ["", "Because signoff sim runs seeds 1 to N at a corner, it also started these seeds, which are not "
                 "their corner's worst and which the bench left without a simulation: " + ", ".join(skipped) + "."]

@@ -22,6 +22,7 @@ NETLISTS = {"extracted": "the first integrator's extraction and the other blocks
 # what must be the same at every commit whose runs one table holds
 CIRCUITS = ["cells", "layout", "benches/modulator.inc"]
 SETTING = re.compile(r"\.option [^\"\n]*")
+ADOPTED = re.compile(r"(?m)^ADOPTED = Setting\(.*")
 
 
 def row():
@@ -96,12 +97,15 @@ def kept_runs(path):
 
 
 def setting_at(commit):
-    """The solver setting in benches/trim.py at a commit."""
-    shown = subprocess.run(["git", "show", f"{commit}:benches/trim.py"], cwd=ROOT, capture_output=True, text=True)
-    setting = SETTING.search(shown.stdout) if not shown.returncode else None
-    if not setting:
-        raise SystemExit(f"trim_table: no solver setting in benches/trim.py at {commit}")
-    return setting[0]
+    """The solver setting of the trim bench at a commit: in benches/trim.py, or later the driver's adopted one."""
+    for path, pattern in (("benches/trim.py", SETTING), ("benches/segments.py", ADOPTED)):
+        shown = subprocess.run(["git", "show", f"{commit}:{path}"], cwd=ROOT, capture_output=True, text=True)
+        setting = pattern.search(shown.stdout) if not shown.returncode else None
+        if setting:
+            marks = subprocess.run(["git", "show", f"{commit}:benches/marks.inc"], cwd=ROOT, capture_output=True,
+                                   text=True)
+            return setting[0] + (marks.stdout if path == "benches/segments.py" and "marks=True" in setting[0] else "")
+    raise SystemExit(f"trim_table: no solver setting in benches/trim.py or benches/segments.py at {commit}")
 
 
 def same_circuits(commits):
@@ -188,14 +192,15 @@ def main():
     out.append("")
     if len(commits) > 1:
         same = same_circuits(commits)
-        out += [f"The cells, the layout, the modulator fixture (benches/modulator.inc) and the solver setting "
-                f"of benches/trim.py are {'the same' if same else 'not the same'} at "
+        out += [f"The cells, the layout, the modulator fixture (benches/modulator.inc) and the trim bench's "
+                f"solver setting are {'the same' if same else 'not the same'} at "
                 f"{' and '.join(commits)}.", ""]
     out += [
         "Each run selects its code from a 128-cycle sinc2 mean at code 32, applies it, and reads the",
         "offset from a 200-cycle sinc2 mean at that code. Predicted is the code-32 offset plus the trim",
-        "that the netlist's capacitors give the selected code. The solver setting is the one in",
-        "benches/trim.py at the run's commit.",
+        "that the netlist's capacitors give the selected code. The solver setting is the one of the",
+        "trim bench at the run's commit (in benches/trim.py, or the adopted setting of benches/segments.py",
+        "once the bench runs in segments).",
         "",
         ".. list-table::",
         "   :header-rows: 1",
