@@ -53,7 +53,8 @@ def marks_file():
 # the solver settings of the long benches
 SAFE = Setting("safe", ".option interp method=gear chgtol=1e-16 itl4=100 rshunt=1e12")
 FINE = Setting("safe with a 0.25 ns step", SAFE.option, max_step=0.25e-9)
-ADOPTED = Setting("adopted", ".option interp method=gear trtol=15 itl4=100 rshunt=1e12", marks=True, max_step=5e-9)
+ADOPTED = Setting("adopted", ".option interp method=gear trtol=15 reltol=1.5e-3 itl4=100 rshunt=1e12", marks=True,
+                  max_step=5e-9)
 SETTINGS = {"adopted": ADOPTED, "safe": SAFE}
 # the environment variable that runs a long bench at another setting, to compare it
 SETTING = "SUMTRIM_SETTING"
