@@ -14,7 +14,8 @@ from segments import SAFE, RunError, chosen_setting, modulator_head, modulator_r
 
 START = 50
 CYCLES = 40
-LEVEL = 0.1
+# A stop of the adopted run makes its segment a safe one, so the next level is tried.
+LEVELS = (0.1, -0.2, 0.3)
 
 
 def first_difference(bits, other, start):
@@ -35,27 +36,42 @@ def before_parting(sampled, other, start, parted):
     return np.abs(np.asarray(sampled[:count]) - np.asarray(other[:count])).max(axis=0), count
 
 
+def compare(folder, header, netlist, setting, level):
+    """Runs at both settings from one kept state at a level; None when the adopted run stopped."""
+    def head(start):
+        return modulator_head("sumtrim parting", header, netlist, start, vin_dc=level)
+
+    # keep a state after the reset, then run on from it at both settings
+    print(f"parting: lead-in of {START} cycles at {level} FS at the safe setting", flush=True)
+    lead = modulator_run(folder / "lead", netlist, SAFE, segment=START)
+    lead.advance(START, head)
+    runs = {}
+    for run_setting in (setting, SAFE):
+        print(f"parting: {CYCLES} cycles from cycle {START} at the {run_setting.name} setting", flush=True)
+        run = modulator_run(folder / run_setting.name.replace(" ", "_"), netlist, run_setting, segment=CYCLES)
+        run.start_from(lead, START)
+        run.advance(START + CYCLES, head)
+        if any(not leg.ok for leg in run.legs):
+            print(f"parting: the {run_setting.name} run stopped at {level} FS, so this level is not compared")
+            return None
+        runs[run_setting.name] = run
+    return runs
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     setting = chosen_setting()
 
-    def head(start):
-        return modulator_head("sumtrim parting", header, netlist, start, vin_dc=LEVEL)
-
-    # keep a state after the reset, then run on from it at both settings
+    # try each level until both runs finish without a stop
     try:
-        print(f"parting: lead-in of {START} cycles at {LEVEL} FS at the safe setting", flush=True)
-        lead = modulator_run(folder / "lead", netlist, SAFE, segment=START)
-        lead.advance(START, head)
-        runs = {}
-        for run_setting in (setting, SAFE):
-            print(f"parting: {CYCLES} cycles from cycle {START} at the {run_setting.name} setting", flush=True)
-            run = modulator_run(folder / run_setting.name.replace(" ", "_"), netlist, run_setting, segment=CYCLES)
-            run.start_from(lead, START)
-            run.advance(START + CYCLES, head)
-            runs[run_setting.name] = run
+        for level in LEVELS:
+            runs = compare(folder / f"level_{level:+.1f}", header, netlist, setting, level)
+            if runs:
+                break
+        else:
+            raise SystemExit(f"parting: a run stopped at every level {LEVELS}, so nothing is compared")
     except RunError as error:
         raise SystemExit(f"parting: {error}") from None
 
@@ -64,7 +80,9 @@ def main():
     bits, other = (np.array(run.bits) > vdd / 2 for run in (cheap, safe))
     parted = first_difference(bits, other, START)
     change, count = before_parting(cheap.sampled, safe.sampled, START, parted)
-    print(f"parting: the bits part in cycle {parted}" if parted else f"parting: no bit differs in {CYCLES} cycles")
+    print(f"parting: at {level} FS the bits part in cycle {parted}" if parted
+          else f"parting: at {level} FS no bit differs in {CYCLES} cycles")
+    print(f"level_fs = {level}")
     print(f"parted_after_cycles = {(parted or START + CYCLES + 1) - START}")
     print(f"compared_instants = {count}")
     print(f"v1_change_mv = {change[0] * 1e3:.4f}")

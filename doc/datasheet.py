@@ -27,7 +27,7 @@ from sumtrim.spectrum import sndr  # noqa: E402
 LIMITS = ROOT / "signoff" / "sumtrim.limits.toml"
 CONFIG = ROOT / "signoff" / "sumtrim.toml"
 DRAWN = ROOT / "signoff" / "sumtrim_int1.toml"
-OUTSIDE_CI = (ROOT / "trim" / "trim.toml", ROOT / "spectrum" / "spectrum.toml")
+OUTSIDE_CI = (ROOT / "trim" / "trim.toml",)
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 RTL = ROOT / "rtl" / "sumtrim_cal.sv"

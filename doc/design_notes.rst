@@ -1006,3 +1006,146 @@ ringing crosses zero: around it the error's envelope is about 0.005 %, and
 about 0.01 % near 40 ns, against 0.0024 % read at 50 ns. Both are far inside
 0.1 %, so the design is unchanged, and the datasheet plots the waveform
 (``doc/datasheet_settle.png``) so that the envelope can be read.
+
+Runs that survive a stop
+------------------------
+A diverged Newton attempt ends an ngspice run (see "Why a stopped run cannot
+recover"), so a long run bought its safety with a charge tolerance of 1e-16 C
+and still lost 2 of the 60 trim runs. The long benches (spectrum, transfer,
+agreement and trim) now advance the modulator in segments of 32 cycles through
+one driver, ``benches/segments.py``. Each segment is a fresh ngspice run that
+starts from the state kept at the end of the last one: ``.ic`` on every circuit
+node without ``uic``, so that the operating point is solved with those nodes
+held and the devices' internal nodes follow. The fixture's sources start where
+the run left them: a resumed leg holds RST low and moves its edge beyond the
+run, the tone starts at its phase at that cycle, and the inputs' operating
+point is their level there. The clock and the time marks need no shift,
+because a segment starts on a whole cycle. A segment that stops is run again
+from the same state with the safe setting (the benches' former one), then with
+the safe setting and a 0.25 ns maximum step, which takes another path, and
+only then does the run fail, naming the cycle and node.
+
+Two faults were met on the way. The output of ``interp`` keeps at most one
+point of its grid per accepted time step, so a step longer than the grid's
+spacing silently drops points; the driver now checks the count and the times
+of the points it reads, and the grid (a quarter cycle) never holds two points
+between two breakpoints of the clock. The inputs' sources gave the operating
+point their DC value of 0 V, so a resumed leg would have stepped both inputs
+from 0 V to their level at its first time point; a resumed leg now gives them
+their level at its start.
+
+A restart costs nothing measurable: 24 cycles at tt at the safe setting took
+49,458 Newton iterations and 92.8 s of CPU as one leg and 49,539 iterations and
+92.4 s as two legs of 12 (scratch runs of the driver, 2026-12-26), with the same
+bits.
+
+The strobe held in reset
+------------------------
+Two of the three stops of the first attempt at time marks (see "Short steps
+only at the edges") were the comparator regenerating for several nanoseconds
+during RST, when the second integrator's outputs sit away from VCM and its
+decisions are void anyway. RST now holds the strobe low: the last strobe
+inverter of ``sumtrim_phases`` became a NOR with RST, its series PMOS pair at
+twice the width of the old pull-up so that the strobe rises as fast as before.
+The phases, comparator and rails benches still meet their rows at every corner
+(gap 4.61 / 6.20 / 3.81 ns, bottom-plate delay 3.16 / 4.64 / 2.43 ns, decision
+0.58 / 1.49 / 0.37 ns with no wrong decision, rail excursion 116.0 / 131.2 /
+120.3 mV at tt / slow / fast, ``signoff sim`` of the three benches on the tree
+of commit fad06d9, 2026-12-26).
+
+The adopted setting
+-------------------
+With a stop made recoverable, a cheaper setting is judged by its figures, and
+its stops count only as cost: a stop costs the lost part of a segment and the
+segment again at the safe setting, about 90 cheap cycles' worth. Each setting
+below ran 40 cycles from one kept state (cycle 40 of a safe run at 0.1 of full
+scale) at every corner, against the safe setting from the same state. The
+probes are v1 and v2 (differential) late in ph1 (93.75 ns into the cycle,
+where the clock's falling edge puts a time point and both outputs are held),
+compared up to the first differing bit (scratch runs of the driver on the
+circuits of commit fad06d9, five to twelve simulations sharing the 8 cores,
+2026-12-26). The marks are those of the first attempt (``benches/marks.inc``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting (gear, itl4 100, rshunt 1e12)
+     - Newton iterations a cycle, tt / slow / fast
+     - Largest v1 / v2 difference before the bits part, tt / slow / fast (mV)
+   * - safe: chgtol 1e-16
+     - 2120 / 2351 / 2040
+     - (reference)
+   * - safe with a 0.25 ns maximum step
+     - slow 3006
+     - slow 0.054 / 0.74
+   * - chgtol 1e-16, marks
+     - slow 2375
+     - slow 0.002 / 0.019
+   * - chgtol 1e-16, trtol 12
+     - slow 1957
+     - slow 0.029 / 0.22
+   * - chgtol 1e-15, trtol 12, marks
+     - slow 1418
+     - slow 0.26 / 3.0
+   * - marks, default tolerances
+     - slow 1169
+     - slow 0.71 / 7.2
+   * - marks, trtol 12 (the first attempt)
+     - 920 / 997 / 936
+     - 0.18 / 1.8, 1.1 / 12.3, 0.17 / 1.5
+   * - marks, trtol 15
+     - 857 / 918 / 872
+     - 0.13 / 0.98, 1.6 / 17.4, 0.12 / 0.74
+   * - marks, trtol 15, reltol 2e-3
+     - 672 / 750 / stopped
+     - 0.28 / 3.9, 1.0 / 4.2, stopped in the decision (cycle 72)
+   * - marks, trtol 12, reltol 1.5e-3
+     - 796 / 862 / 802
+     - 0.12 / 0.16, 1.8 / 18.7, 0.13 / 0.27
+   * - marks, trtol 15, reltol 1.5e-3
+     - 751 / 797 / 751
+     - 0.14 / 1.1, 1.4 / 15.9, 0.15 / 0.17
+   * - marks, trtol 15, 10 ns maximum step
+     - 861 / 924 / -
+     - 0.05 / 0.34, 0.86 / 9.7
+   * - marks, trtol 15, 5 ns maximum step
+     - 871 / 939 / -
+     - 0.08 / 1.8, 0.12 / 1.7
+   * - marks, trtol 15, 3 ns maximum step
+     - 894 / 962 / 915
+     - 0.06 / 1.4, 0.025 / 0.25, 0.047 / 1.1
+   * - marks, trtol 15, reltol 1.5e-3, 5 ns maximum step (adopted)
+     - 769 / 822 / 776
+     - 0.09 / 1.7, 0.064 / 0.85, 0.15 / 2.7
+
+Every setting with the default charge tolerance drifts at the slow corner: v1's
+difference grows by about 0.04 mV a cycle, which is an input offset of about
+0.2 mV, and v2, which integrates it while the bits agree, runs 12 to 19 mV
+apart after 36 cycles. A maximum step bounds the drift (1.6 to 0.12 mV in v1
+with 5 ns), so it builds up in the long steps of the quiet part of a phase; in
+a scratch comparison over 8 cycles at slow the top plates of Cs1 still differed
+by about 1 mV in mid-ph1, where they return to VCMI through their switch. The
+``newtrunc`` option changed nothing. The adopted setting is gear with trtol 15,
+reltol 1.5e-3, the time marks and a 5 ns maximum step, 769 Newton iterations a
+cycle at tt (225,000 device-iterations on the 292 transistors).
+
+Its v1 stays within 0.15 mV of the safe setting's at every corner, but no
+setting cheaper than the safe one keeps v2 within 0.1 mV until the bits part,
+and neither does the safe setting against itself with a 0.25 ns maximum step
+(0.74 mV at slow), because v2 integrates any difference of v1 without feedback
+while the bits agree, so its difference grows with the square of the cycles.
+That check is missed and stays in the pending list (``setting_integration``);
+the setting is adopted on its figures, below.
+
+Spread of parted runs
+---------------------
+A delta-sigma loop parts from a copy of itself once a decision flips, so two
+runs of one circuit at two settings give different bits after a few dozen
+cycles, and each figure moves by a random amount. The model bench of that
+spread (``benches/spread.py``, ``make setting``) runs the noise-free model
+from 64 starts at each corner, with its own block runs, and prints the range
+of each figure and the difference that 99 % of the pairs of runs stay within.
+Small input errors do not part the model (1e-9 of full scale over a whole run
+parted none of 64 runs), so each start is stirred with 0.05 of full scale rms
+over its first 32 cycles, which parts every run before its window opens and
+leaves no trace in the window.

@@ -22,7 +22,7 @@ NETLISTS = {"extracted": "the first integrator's extraction and the other blocks
 # what must be the same at every commit whose runs one table holds
 CIRCUITS = ["cells", "layout", "benches/modulator.inc"]
 SETTING = re.compile(r"\.option [^\"\n]*")
-ADOPTED = re.compile(r"(?m)^ADOPTED = Setting\(.*")
+ADOPTED = re.compile(r"(?ms)^ADOPTED = Setting\(.*?\)$")
 
 
 def row():
