@@ -10,9 +10,11 @@
 .param edge_ph1end = {vdd < 1.14 ? 94.6n : (vdd > 1.26 ? 94.1n : 94.2n)}
 .param edge_ph1d = {vdd < 1.14 ? 99.4n : (vdd > 1.26 ? 96.7n : 97.6n)}
 .param edge_ph2 = {vdd < 1.14 ? 106.0n : (vdd > 1.26 ? 100.7n : 102.5n)}
-.param late_decision = {vdd < 1.14 ? 1.35n : 0.35n}
+.param late_decision = {vdd < 1.14 ? 1.35n : (vdd > 1.26 ? 0.225n : 0.475n)}
 
-* before ph2d ends and through the decision
+* before ph2d ends and through the decision, the third pulse between the second's
+* breakpoints at tt and fast, where the latch regenerates (35.1 and 34.2 ns), and after
+* them at slow, where it takes 1.5 ns
 vmark1 mark1 0 pulse(0 1 {edge_ph2d - 0.6n} 0.2n 0.25n 0.25n 125n)
 rmark1 mark1 0 1k
 vmark2 mark2 0 pulse(0 1 {edge_ph2d + 0.35n} 0.25n 0.25n 0.25n 125n)

@@ -220,6 +220,7 @@ class Leg:
     counts: dict
     cpu: float
     trouble: str = ""
+    stopped_in: int = None
 
 
 class SegmentedRun:
@@ -272,6 +273,11 @@ class SegmentedRun:
             following = self.escalation[after].name if after < len(self.escalation) else "nothing left"
             self.say(f"segments: cycles {leg.start} to {leg.end} at the {setting.name} setting stopped "
                      f"({leg.trouble}); next: {following}")
+
+            # Run again only to the cycle after a stop, since the rest of the segment can go back
+            # to the run's own setting; a leg from the start must still reach the release.
+            if setting == self.setting and leg.stopped_in is not None:
+                end = min(end, max(leg.stopped_in + 1, RELEASED if leg.start == 0 else 0))
         raise RunError(f"cycles {self.cycle} to {end} failed at every setting, the last: {self.legs[-1].trouble}")
 
     def _deck(self, setting, start, end, head):
@@ -303,12 +309,12 @@ class SegmentedRun:
         counts = {name: int(match[1]) if (match := re.search(pattern, log)) else 0 for name, pattern in COUNTS.items()}
 
         # a stop, an error or a missing count fails the leg
-        trouble = ""
+        trouble, stopped_in = "", None
         if (found := FAILED.search(log)) or result.returncode:
             trouble = found[0] if found else f"ngspice exited with {result.returncode}"
             if stop := STOPPED.search(log):
                 when = float(stop[1]) / PERIOD
-                cycle = start + int(when)
+                cycle = stopped_in = start + int(when)
                 trouble = (f"timestep too small in cycle {cycle}, {(when - int(when)) * PERIOD * 1e9:.2f} ns "
                            f"into it, {f'{stop[2]} {stop[3].strip()}' if stop[2] else 'cause unrecorded'}")
         elif not all(re.search(pattern, log) for pattern in COUNTS.values()):
@@ -326,7 +332,7 @@ class SegmentedRun:
         with (self.folder / "segments.txt").open("a") as journal:
             journal.write(f"{start} {end} {setting.name!r} {counts['iterations']} {counts['accepted']} "
                           f"{counts['rejected']} {cpu:.2f} {trouble or 'ok'}\n")
-        return Leg(setting, start, end, not trouble, counts, cpu, trouble)
+        return Leg(setting, start, end, not trouble, counts, cpu, trouble, stopped_in)
 
     def _keep(self, raw, start, end):
         """Take the bits, the probes and the final state of a finished leg."""

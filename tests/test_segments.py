@@ -333,9 +333,10 @@ def test_stop_is_rerun_at_the_safe_setting(tmp_path):
     rows = journal(run)
     for row in rows:
         print(row)
+    # the safe leg runs only to the cycle after the stop, then the run's own setting goes on
     assert [(row["start"], row["end"], row["setting"]) for row in rows] == [
-        (0, 9, "tight"), (9, 17, "tight"), (9, 17, "safe"), (17, 24, "tight")]
-    assert [row["result"] == "ok" for row in rows] == [True, False, True, True]
+        (0, 9, "tight"), (9, 17, "tight"), (9, 12, "safe"), (12, 20, "tight"), (20, 24, "tight")]
+    assert [row["result"] == "ok" for row in rows] == [True, False, True, True, True]
     assert rows[1]["result"].startswith("timestep too small in cycle 11, ")
     assert rows[1]["result"].endswith("ns into it, node xdut.integ")
     assert len(said) == 1 and "next: safe" in said[0] and "cycles 9 to 17" in said[0]
@@ -345,13 +346,13 @@ def test_stop_is_rerun_at_the_safe_setting(tmp_path):
     assert run.cycle == 24 and len(run.bits) == 25 and len(run.sampled) == 24
     cost = segments.cost([run])
     print(cost)
-    assert (cost["segments"], cost["segments_rerun"], cost["stops"]) == (3, 1, 1)
+    assert (cost["segments"], cost["segments_rerun"], cost["stops"]) == (4, 1, 1)
 
 
 def test_second_stop_is_rerun_with_the_short_step(tmp_path):
     said = []
     run = fake_run(tmp_path, ["first", "safe"], say=said.append)
-    run.advance(17, head)
+    run.advance(12, head)
     print("\n".join(said))
     folder = tmp_path / "run"
 
@@ -360,8 +361,8 @@ def test_second_stop_is_rerun_with_the_short_step(tmp_path):
     assert ic_lines(first) and ic_lines(first) == ic_lines(safe) == ic_lines(fine)
     assert segments.SAFE.option in safe.read_text().splitlines()
     assert segments.SAFE.option in fine.read_text().splitlines()
-    assert re.search(r"(?m)^\.tran \S+ 1\.0+e-06 0 6\.250*e-08$", safe.read_text())
-    assert re.search(r"(?m)^\.tran \S+ 1\.0+e-06 0 2\.50*e-10$", fine.read_text())
+    assert re.search(r"(?m)^\.tran \S+ 3\.750*e-07 0 6\.250*e-08$", safe.read_text())
+    assert re.search(r"(?m)^\.tran \S+ 3\.750*e-07 0 2\.50*e-10$", fine.read_text())
     assert ["next: safe" in said[0], "next: safe with a 0.25 ns step" in said[1]] == [True, True]
 
     # return to the run's setting for the next segment
@@ -369,17 +370,28 @@ def test_second_stop_is_rerun_with_the_short_step(tmp_path):
     rows = journal(run)
     assert [(row["start"], row["setting"], row["result"] == "ok") for row in rows] == [
         (0, "tight", True), (9, "tight", False), (9, "safe", False),
-        (9, "safe with a 0.25 ns step", True), (17, "tight", True)]
+        (9, "safe with a 0.25 ns step", True), (12, "tight", True), (20, "tight", True)]
     assert len(run.bits) == 25 and len(run.sampled) == 24
     cost = segments.cost([run])
     print(cost)
-    assert (cost["segments"], cost["segments_rerun"], cost["stops"]) == (3, 2, 2)
+    assert (cost["segments"], cost["segments_rerun"], cost["stops"]) == (4, 2, 2)
+
+
+def test_stop_in_the_reset_is_rerun_past_the_release(tmp_path):
+    run = fake_run(tmp_path, ["first"], cycle=0)
+    run.advance(16, head)
+    rows = journal(run)
+    print(rows)
+    assert rows[0]["result"].startswith("timestep too small in cycle 2, ")
+    assert [(row["start"], row["end"], row["setting"]) for row in rows] == [
+        (0, 9, "tight"), (0, 9, "safe"), (9, 16, "tight")]
+    assert len(run.bits) == 17
 
 
 def test_third_stop_fails_the_run_naming_cycle_and_node(tmp_path):
     said = []
     run = fake_run(tmp_path, ["first", "safe", "fine"], say=said.append)
-    with pytest.raises(RunError, match="cycles 9 to 17 failed at every setting") as error:
+    with pytest.raises(RunError, match="cycles 9 to 12 failed at every setting") as error:
         run.advance(24, head)
     print(error.value)
     assert "timestep too small in cycle 11" in str(error.value)
@@ -400,9 +412,10 @@ def test_safe_run_escalates_to_the_short_step_only(tmp_path):
     run.advance(24, head)
     rows = journal(run)
     assert [(row["start"], row["setting"], row["result"] == "ok") for row in rows] == [
-        (0, "safe", True), (9, "safe", False), (9, "safe with a 0.25 ns step", True), (17, "safe", True)]
+        (0, "safe", True), (9, "safe", False), (9, "safe with a 0.25 ns step", True), (12, "safe", True),
+        (20, "safe", True)]
     cost = segments.cost([run])
-    assert (cost["segments"], cost["segments_rerun"], cost["stops"]) == (3, 1, 1)
+    assert (cost["segments"], cost["segments_rerun"], cost["stops"]) == (4, 1, 1)
 
 
 def test_leg_with_an_infinite_state_is_rerun_once(tmp_path):
