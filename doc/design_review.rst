@@ -10,7 +10,11 @@ d716fba (sumtrim design review, review of the circuits at commit d716fba).
 Case D1 is the finding on the drawn first integrator in the review of the
 plan for C1 to C4 (sumtrim design review, the plan for C1 to C4, reviewed
 before it was handed over), and cases E1 to E5 those of the review of the
-drawn first integrator (sumtrim design review, review of commit a728d6d). Each row gives the failing case, its severity, the fix carried by
+drawn first integrator (sumtrim design review, review of commit a728d6d). Case
+F3 is the finding on the cost of the long runs in the review of the built
+specification (sumtrim design review, review of commit e152724); its other
+findings are repaired in the circuits and logic, and are not in this table yet.
+Each row gives the failing case, its severity, the fix carried by
 the design, and the test or run that covers it. Where the covering part is
 not built yet, or a run still misses, the row names the pending item.
 
@@ -282,3 +286,20 @@ not built yet, or a run still misses, the row names the pending item.
        fast corner.
      - ``make crossings`` (``doc/crossings.rst``); pending row
        ``sumtrim:spec:startup``.
+   * - F3
+     - One diverged Newton attempt ends a long run, so the benches ran at
+       chgtol 1e-16 (about 622,000 device-iterations a cycle at tt), the
+       2096-cycle spectrum stayed outside CI, and 2 of the 60 trim runs
+       still stopped.
+     - serious
+     - The long benches run in segments of 32 cycles through
+       ``benches/segments.py``, each from the state kept at the end of the
+       last, and a stopped segment runs again at the safe setting, then with
+       a 0.25 ns maximum step. They run at the adopted setting (time marks,
+       trtol 15, reltol 1.5e-3, a 5 ns maximum step), and RST holds the
+       comparator's strobe low.
+     - ``tests/test_segments.py``; the restart, parting and spread benches
+       of ``make setting`` (design notes, "Runs that survive a stop" and
+       "The adopted setting"); row function_typical in CI; the pending row
+       ``setting_integration`` for the integration check that no cheaper
+       setting meets.
