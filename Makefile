@@ -73,10 +73,10 @@ spectrum: setup layout
 	$(PYTHON) benches/demo.py transistors
 
 # the restart and the adopted setting against the safe one, at the three corners and, for the
-# restart, at a mismatch sample; the spread of each long figure from the model
+# restart, at two mismatch samples; the spread of each long figure from the model
 setting: setup layout
 	signoff sim setting/setting.toml restart parting spread --corner tt,slow,fast --out build/setting
-	signoff sim setting/setting.toml restart --corner tt --samples 1 --out build/setting_sample
+	signoff sim setting/setting.toml restart --corner tt --samples 2 --out build/setting_sample
 
 # the trimmed offset over 20 seeds at three corners, outside CI, and its table
 # Write the table even when a run fails, so that a stop is listed, then fail.

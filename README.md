@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the stretch rows are printed and missed. Every clocked bench is a plain ngspice deck with one integration setting, gear with a charge tolerance of 1e-16 C. With it a cycle of the modulator's 290 transistors costs about 622,000 device-iterations at tt, about what it cost with the first integrator's schematic, so the 2096-cycle spectrum needs about two hours and stays outside CI (`make spectrum`). On the extracted layout the spectrum bench (`make demo` of commit 7eee82d, when that target ran it) read 74.6 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`), met outside CI. Three attempts at a cheaper cycle are recorded in `doc/design_notes.rst`, and none is adopted. All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the stretch rows are printed and missed. The long benches (spectrum, transfer, agreement and trim) advance the modulator in restartable segments of 32 cycles (`benches/segments.py`), so that a solver stop costs a segment run again at a safer setting instead of the whole run, and they run at a cheaper setting that was adopted on its figures. A cycle of the modulator's 292 transistors then costs about 236,000 device-iterations at tt, against about 614,000 at the former setting, so the 2096-cycle transistor spectrum runs in CI: it reads 74.43 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`, the clean-clone CI run of commit f900a6d). All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator, before the restartable runs and the strobe held in reset (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -26,7 +26,7 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 | `cells/sumtrim_int1.spice` | ota1's core, Cs1 = 4 and Ci1 = 20 units of 250 fF a side, Cr = one 6.3 fF unit, input and DAC switches, CAL input short, reset of summing nodes and outputs; drawn |
 | `cells/sumtrim_int2.spice` | ota2, Cs2a = 0.3125 pF, Cs2b = 0.125 pF, Ci2 = 0.5 pF and their switches |
 | `cells/sumtrim_tg.spice` | transmission gate, sized per use |
-| `cells/sumtrim_phases.spice` | non-overlapping phases from one-sided RC delays of rppd and cap_cmim, delayed phases, DAC steering through pass gates, strobe from the phase 1 start gate |
+| `cells/sumtrim_phases.spice` | non-overlapping phases from one-sided RC delays of rppd and cap_cmim, delayed phases, DAC steering through pass gates, strobe from the phase 1 start gate, held low by RST |
 | `cells/sumtrim_comp.spice` | StrongARM latch, buffered into a ratioed set-reset latch with output buffers |
 | `cells/sumtrim_trim.spice` | 6-bit offset-binary array of 2.2 fF units, bridged bit 0, inverted MSB, unselected plates tied to VCM |
 | `cells/sumtrim.spice` | top level, bias diode and the estimated wiring of the clock tree |
@@ -44,7 +44,7 @@ In units of full scale (0.7 V differential) the loop is v1 += 0.2 (x - y) - gr v
 | VCMI | input | 0.3 V, OTA input common mode |
 | VREFP, VREFN | input | VCM ± 0.35 V |
 | INP, INN | input | differential input, full scale ±0.7 V |
-| RST | input | high holds both summing nodes at VCMI, shorts the outputs of each integrator to each other and the first-stage outputs of each OTA, and sets the middle nodes of trim bit 0 to VCM, while the CMFB keeps running |
+| RST | input | high holds both summing nodes at VCMI, shorts the outputs of each integrator to each other and the first-stage outputs of each OTA, sets the middle nodes of trim bit 0 to VCM and holds the comparator's strobe low, while the CMFB keeps running |
 | CAL | input | high shorts the sampled input to VCM |
 | TRIM[5:0] | input | offset-binary trim code, 32 is no trim, LSB 0.77 mV; raising TRIM raises the mean of BIT |
 | BIT | output | bitstream, 1 when the input is positive |
@@ -115,7 +115,7 @@ The terms below the signal at -6 dBFS over the five samples of each corner (`mak
 
 ## Results
 
-Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. The rows on the extracted first integrator come from `signoff sim` runs of each bench at each corner on the tree of commit 7eee82d (2026-12-24, see Layout); its clean-clone CI run and those of commits 1575937 and a96bcb8 read the same figures. The rows that simulate a block alone come from the bench runs of the CI run of commit 5f5fd64 on a clean clone (2026-12-24, SIGNOFF OPEN), on the same OTA, comparator and phase-generator schematics; the first OTA's phase margins and gain curve were run again on this commit's tree with the same figures. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on the circuits of 7eee82d with the extracted first integrator, all 60 of the row's runs (`doc/trim.rst`): seeds 1 to 16 at tt and 1 to 7 at slow and fast on commit 51130e3, the others by `make trim KEEP=doc/trim.rst` on commit 40f4c0d, both 2026-12-25.
+Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. Every row comes from the clean-clone CI run of commit f900a6d (2026-12-26, SIGNOFF OPEN), the first with the strobe held in reset and the long benches at the adopted setting, except the trimmed offset; its block rows read as in the earlier CI runs, and the settling row and the OTAs' margins read as in the CI run of commit d43ad5e. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on the circuits of 7eee82d with the extracted first integrator, before the strobe was held in reset and at the former setting, all 60 of the row's runs (`doc/trim.rst`): seeds 1 to 16 at tt and 1 to 7 at slow and fast on commit 51130e3, the others by `make trim KEEP=doc/trim.rst` on commit 40f4c0d, both 2026-12-25.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -125,40 +125,36 @@ Every figure below is from transistors except the model's SNDR. The netlist colu
 | ota2 phase margin, differential | ≥ 60° | 85.9° | 94.4° | 79.1° | schematic | met |
 | ota2 phase margin, CMFB | ≥ 60° | 73.8° | 66.4° | 77.6° | schematic | met |
 | ota1 input offset before trim, 20 seeds | ≤ 15 mV | 2.80 mV (worst seed) | | | schematic | met |
-| power | ≤ 1.2 mW | 0.657 mW | | | extracted | met |
-| start-up common-mode error | ≤ 20 mV | 12.6 mV | 11.1 mV | 30.0 mV | extracted | missed at fast, pending |
-| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.08 % | 0.12 % | extracted | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.6 dB | | | extracted (spectrum bench, `make demo` of 7eee82d) | met outside CI, pending for cost |
+| power | ≤ 1.2 mW | 0.657 mW | | | extracted (CI run of f900a6d) | met |
+| start-up common-mode error | ≤ 20 mV | 12.5 mV | 11.3 mV | 29.9 mV | extracted (CI run of f900a6d) | missed at fast, pending |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.10 % | extracted (CI run of f900a6d) | met |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.43 dB | | | extracted (CI run of f900a6d) | met |
 | offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (19 of 20 seeds) | 1.26 mV (19 of 20 seeds) | 1.26 mV (20 seeds) | extracted | all 60 runs; tt seed 18 and slow seed 7 stopped, which fails the row; pending for cost |
-| model against transistors, 200-cycle sinc2 mean at -0.4, 0, +0.4 FS | ≤ 0.5 % FS | 0.060 % | | | model fed by block runs; extracted first integrator (CI run of a96bcb8) | met |
+| model against transistors, 200-cycle sinc2 mean at -0.4, 0, +0.4 FS | ≤ 0.5 % FS | 0.040 % | | | model fed by block runs; extracted first integrator (CI run of f900a6d) | met |
 | SNDR, model, worst of 5 samples | ≥ 70 dB | 71.35 dB | 71.59 dB | 71.62 dB | model fed by block runs on the extracted first integrator (`make demo` of 4fb06a0) | met; the 76 dB stretch is missed (best run 74.67 dB) |
 | calibration code against the best code, 11 offsets | ≤ 1 LSB | 1 LSB | | | logic in Icarus around the model (CI run of 038b695) | met, at the limit |
 | time from reset to the final code | ≤ 500 µs | 213.19 µs | | | logic in Icarus around the model (CI run of 038b695) | met |
 | unknown outputs after reset | 0 | 0 | | | logic in Icarus (CI run of 038b695) | met |
 | routing violations; setup and hold slack, slow and fast, 5 % derate | 0; ≥ 0 ns | 0; 19.12 / 0.338 ns slow, 19.64 / 0.111 ns fast | | | OpenROAD flow (CI run of 038b695) | met |
 
-The transistor SNDR is 74.65 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from `make demo` on commit 7eee82d, which then ran the spectrum bench (2026-12-25, the spectrum bench through `signoff sim` at tt on the extracted first integrator, 2096 cycles, no stop, with the CI run of that commit sharing the machine for its last hour). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. The earlier figure, 71.78 dB, was from the schematics of commit 0f8990d, before the present phase generator.
+The transistor SNDR is 74.43 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from the spectrum bench in the clean-clone CI run of commit f900a6d (2026-12-26, at tt on the extracted first integrator, 2096 cycles at the adopted setting, no stop). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. Devices are silent in ngspice's transient, so this spectrum holds no device noise: its noise floor is quantization and the solver's error. The earlier figures, 74.65 dB on commit 7eee82d and 71.78 dB on the schematics of commit 0f8990d, came from the former setting and circuits before the strobe was held in reset.
 
-The project's own rows in the CI run of 5f5fd64, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.48 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.5 / 102.4 / 120.2 mV (at most 200 mV). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same step on the same netlist alone, with ideal phases and its neighbours' loads, because kind analog judges a row only when every block of its deck is drawn; `signoff run signoff/sumtrim_int1.toml` ends SIGNOFF PASS (2026-12-25).
+The project's own rows in the CI run of f900a6d, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.49 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.0 / 131.2 / 120.3 mV (at most 200 mV; at slow the strobe, 102.4 mV before it was held in reset). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same step on the same netlist alone, with ideal phases and its neighbours' loads, because kind analog judges a row only when every block of its deck is drawn; `signoff run signoff/sumtrim_int1.toml` ends SIGNOFF PASS (2026-12-25).
 
 ## CPU cost and CI time
 
-Nine tenths of the simulation time is the evaluation of the transistors, every one of them at every Newton iteration, so the cost of a cycle is counted in device-iterations: PSP transistors times Newton iterations. The spectrum bench must stay under about 260,000 of them a cycle at tt for the whole signoff run to fit 75 minutes in CI. The figures below come from scratch runs of the modulator fixture at one DC input, 48 cycles after reset, with five to nine simulations sharing the 8 cores (2026-12-24, design notes, "Short steps only at the edges" and "Fingers as devices"); CPU times from different batches are comparable only roughly.
+Nine tenths of the simulation time is the evaluation of the transistors, every one of them at every Newton iteration, so the cost of a cycle is counted in device-iterations: PSP transistors times Newton iterations. One diverged Newton attempt ends an ngspice run, so the long benches (spectrum, transfer, agreement and trim) advance the modulator in segments of 32 cycles through `benches/segments.py`. Each segment starts from every node's voltage kept at the end of the last one. A segment that stops is run again from that state at the safe setting up to the cycle after the stop, then with the safe setting and a 0.25 ns maximum step, and only then does the bench fail. A stop therefore costs time and not the run, and the benches use a cheaper setting that was adopted on its figures: gear with trtol 15 and reltol 1.5e-3, the time marks of `benches/marks.inc` and a 5 ns maximum step. The safe setting is gear with a charge tolerance of 1e-16 C, which every clocked bench used before and the power and start-up benches still use. Each long bench prints its cost beside its figures, and `SUMTRIM_SETTING=safe` runs it at the safe setting instead.
 
-| Circuit and setting | PSP | Newton iterations a cycle, tt / slow | Points a cycle, accepted + rejected, tt | Device-iterations a cycle, tt / slow | CPU a cycle, tt / slow | Stops |
+| Setting | Newton iterations a cycle, tt / slow / fast | Device-iterations a cycle, tt | Points a cycle, accepted + rejected, tt | CPU a cycle, tt | Segments rerun a thousand cycles | Runs |
 |---|---|---|---|---|---|---|
-| first integrator drawn and extracted (the benches' netlist), chgtol 1e-16 | 290 | 2146 / 2328 | 480 + 174 | 622,000 / 675,000 | 4.10 / 5.62 s | one in 12,133 cycles at tt, one in 10,028 at slow and none in 10,062 at fast, each stop in a trim run (design notes, "Stops on the extracted netlist") |
-| first integrator's schematic of this commit, chgtol 1e-16 | 290 | 2111 / 2325 | 462 + 172 | 612,000 / 674,000 | 3.49 / 4.83 s | none in the `--schematic` runs of the settling, start-up, power and transfer benches listed in `doc/extraction.rst`; one stop at tt (power bench, cycle 7) with the common-mode resistors at a tenth of their value (design notes, "Drawing the first integrator") |
-| circuits of commit d716fba, chgtol 1e-16 | 290 | 2122 / 2330 | 465 + 175 | 615,000 / 676,000 | 3.72 / 4.22 s | none in the CI run of 5f5fd64 (power, start-up, settling and transfer benches) |
-| trial circuit, chgtol 1e-16 | 270 | 2007 / 2227 | 444 + 162 | 542,000 / 601,000 | 3.14 / 3.73 s | stopped at tt in cycle 3 of the power and transfer benches (CI run of dc9d257) |
-| first attempt: trial circuit, time marks, default chgtol, trtol 12 | 270 | 945 / 985 | 209 + 42 | 255,000 / 266,000 | 1.49 / 1.59 s | 3 in the 60 trim runs (22,031 cycles), none in 2000 screening cycles |
-| second attempt: more marks after the decision | 270 | 1011 / 1058 | 235 + 41 | 273,000 / 286,000 | 1.95 / 2.11 s | not counted |
+| adopted | 812 / 826 / 805 (spectrum 808) | 237,000 (spectrum 236,000) | 204 + 23 | 2.01 s (spectrum 1.88 s) | 0 (no stop in 5072 cycles) | clean-clone CI run of f900a6d: transfer at three corners, spectrum and agreement at tt |
+| safe | 2112 / 2338 / 2018 | 617,000 | 475 + 170 | 5.00 s | 0 (no stop in 2232 cycles) | `SUMTRIM_SETTING=safe signoff sim` of the transfer bench at three corners on commit fad06d9, 2026-12-26 |
 
-The first attempt's stops by corner, from the 60 trim runs: none in 7700 cycles at tt, one in 7320 cycles at slow and two in 7011 cycles at fast. Adoption needs none in 10,000 cycles at tt and 5,000 at slow and at fast, so the benches keep chgtol 1e-16.
+CPU times move with the load: the adopted setting's transfer runs shared the 8 cores with the rest of CI, its spectrum ran alone for the last half of its run, and the safe setting's runs shared them with 10 to 17 other simulations. Iterations and points do not move. On 292 transistors the adopted setting costs about 236,000 device-iterations a cycle at tt, reruns included, against the 260,000 that CI's time allows, and 2.6 times fewer Newton iterations than the safe setting. It ran 7,500 cycles without a stop after its last change: 5072 in that CI run, 2304 in six trim runs (two seeds at each corner, `signoff sim` of `trim/trim.toml` on commit 7632a1f) and 120 in the parting bench.
 
-On the extracted first integrator the count starts again. Before the CI run of commit 7eee82d, the runs of the power, start-up and transfer benches at each corner, a 48-cycle cost run at tt and at slow, and three 250-cycle runs at each corner ran 1670 cycles at tt, 1670 at slow and 1622 at fast without a stop (2026-12-24); that CI run added 872 cycles at tt and 760 at slow and at fast, and `make demo` of that commit 2096 at tt with its tone, none stopping. Then 30 trim runs of 384 cycles (`signoff sim` of `trim/trim.toml` on commit 51130e3, 2026-12-25, `doc/trim.rst`) ran 16 at tt and 7 at slow and at fast: one stopped, slow seed 7 in cycle 302 at the clock's rising edge. `make trim KEEP=doc/trim.rst` on commit 40f4c0d (2026-12-25) ran the other 30, 4 at tt and 13 at slow and at fast, eight at a time on the 8 cores in 91 minutes; a run that finished took 1369 to 1399 s at tt, 1405 to 1522 s at slow and 1151 to 1279 s at fast, about 3.6 / 3.8 / 3.1 s a cycle with eight runs sharing the machine. One stopped, tt seed 18 in cycle 199, again at the clock's rising edge. In all: one stop in 12,133 cycles at tt, one in 10,028 at slow and none in 10,062 at fast, against none in 10,000 at tt and 5,000 at slow and at fast that adoption asks, so chgtol 1e-16 is not adopted either; it stays the benches' setting because no other setting has run as far (design notes, "Stops on the extracted netlist").
+The clean-clone CI run of commit f900a6d (2026-12-26), with the other simulations of this work paused, took 4232 s (70.5 minutes) for `signoff run signoff/sumtrim.toml` and 207.3 core-minutes of CPU (SIGNOFF OPEN, 24 of 26 spec items, faults 3 of 3), 23 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 4289 s for `.ci/run`. The spectrum bench set it: it ran from 1.5 to 67 minutes into the run (3950 s for its 2096 cycles), while the transfer and agreement benches ended 27 to 29 minutes into it. That is within the 75 minutes on 8 cores, over the 30-minute aim (pending row `ci_time`); a machine with two cores needs at least about 104 minutes for the 207 core-minutes, within CI's 120.
 
-The clean-clone CI run of commit 5f5fd64 (2026-12-24), on the schematics, took 2988 s for the whole signoff run and 2996 s for `.ci/run`, set by the transfer bench at slow (about 50 minutes on one core). For about 40 minutes two scratch simulations outside CI shared the machine with it. With the extracted first integrator the transfer bench took 3642 s at slow, 3259 s at tt and 3104 s at fast in `signoff sim` runs with eight to ten simulations sharing the machine (2026-12-24). In the clean-clone CI run of commit 7eee82d (2026-12-25), with `make demo` sharing the machine throughout, `signoff run signoff/sumtrim.toml` took 3868 s (SIGNOFF OPEN), set by the transfer bench at slow, and `.ci/run` about 73 minutes in all, within the 75 minutes but with little margin; that run ended SIGNOFF FAIL in `signoff/sumtrim_int1.toml`, whose settling row was met but needed every block of its deck drawn; the row now runs on the block alone (design notes, "The drawn block's own row"). The clean-clone CI run of commit 1575937 (2026-12-25), with nothing else on the machine, took 2687 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN; the transfer bench 2681 s at slow, 2430 s at tt and 2311 s at fast), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2712 s for `.ci/run`. That is over the 30-minute aim (pending row `ci_time`), and the spectrum bench would add about two hours of one core, which CI cannot hold. The clean-clone CI run of commit ddb0908 (2026-12-25), with nothing else on the machine, took 2541 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, the same figures), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2571 s for `.ci/run`. The clean-clone CI run of commit 038b695 (2026-12-25), the first with the calibration logic's benches and flow, took 2907 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, every row met but those pending), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2937 s for `.ci/run`, with the three `make cosim` runs sharing the machine throughout; the flow bench took about 3.5 minutes and the `cal` and `reset` benches under a minute. The clean-clone CI run of commit a96bcb8 (2026-12-25), the first with the model and agreement benches, took 2796 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN), 14 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 2826 s for `.ci/run`, with one to four scratch simulations of other work sharing the machine. The transfer bench at slow set it (2668 s). The agreement bench took 2438 s at tt, 19 s of block runs and one transistor run of 744 cycles without a stop, and each of the model bench's 15 runs took 15 to 20 s. The whole run is about 190 core-minutes, so a machine with two cores would need about 95 minutes, over CI's 75 (pending row `ci_time`). The clean-clone CI run of commit d43ad5e (2026-12-25), the first after all 60 trim runs, took 3359 s for `signoff run signoff/sumtrim.toml` (SIGNOFF OPEN, 23 of 26 spec items, the same open items; faults 3 of 3), 13 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 3391 s for `.ci/run`, with the three runs of `make cosim` sharing the machine throughout; the transfer bench at slow took 3168 s and the agreement bench 2924 s.
+The settings tried, the integration check against the safe setting, the spread of each figure between parted runs and the figures at both settings are in the design notes ("The adopted setting", "Spread of parted runs" and "Figures at both settings"), and the record before the restartable runs is under "Cost before the restartable runs".
 
 ## Use
 
@@ -171,14 +167,15 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make layout-png` | draws `doc/sumtrim_int1_layout.png` from the built layout |
 | `make demo` | runs the model bench at tt, slow and fast with five samples each through `signoff sim` of `demo/demo.toml` and draws the worst run's spectrum, `build/demo/model_spectrum.png`: 47 s on 8 cores once the layout is built (2026-12-25) |
 | `make model-docs` | runs `make demo`, then writes `doc/distortion.rst`, `doc/gain_sweep.rst` and `doc/model_spectrum.png` from its runs: 108 s on 8 cores (2026-12-25) |
-| `make spectrum` | runs the transistor spectrum bench at tt through `signoff sim` of `spectrum/spectrum.toml` (about two hours of one core) and draws `build/spectrum/spectrum_tt.png` |
-| `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about three hours with the present setting (30 runs took 91 minutes, 2026-12-25); `make trim KEEP=doc/trim.rst` keeps the runs that table lists and simulates only the others; a run that stops is listed and fails the target |
+| `make spectrum` | runs the transistor spectrum bench at tt through `signoff sim` of `signoff/sumtrim.toml`, as CI does (66 minutes of one core in the CI run of f900a6d), and draws `build/spectrum/spectrum_tt.png` |
+| `make setting` | runs the restart, parting and spread benches of `setting/setting.toml` at tt, slow and fast, and the restart at two mismatch samples: the adopted setting's checks against the safe one; the restart bench's 180 cycles at the safe setting are its longest part (5.0 and 5.7 s of CPU a cycle at tt and slow in `signoff sim` on commit 7632a1f) |
+| `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about 13 core-hours at the adopted setting by its cost a cycle in the CI run of f900a6d (about 100 minutes on 8 cores, not yet timed); `make trim KEEP=doc/trim.rst` keeps the runs that table lists and simulates only the others; a run that stops is listed and fails the target |
 | `make cosim` | runs `sumtrim_cal` through d_cosim on the transistor modulator for the worst seed of the trim table at tt, slow and fast, side by side on three cores, and writes `doc/cosim.rst`: 7309 s on commit d43ad5e (2026-12-25, with CI sharing the machine for its first 57 minutes; 6946 s on the tree of 73bb13a) |
 | `make flow-png` | runs the OpenROAD flow into `build/flow` and draws `doc/sumtrim_cal_routed.png`: 109 s on 2 cores (2026-12-25) |
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 2 minutes 8 seconds on 8 cores (2026-12-25); it exits non-zero while start-up misses at fast transistors and slow passives |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`make test` takes about 75 minutes on 8 cores.
+`make test` takes about 71 minutes on 8 cores (4289 s in the clean-clone CI run of f900a6d).
 
 The model and the measurement code are in `sumtrim/` (the model, the closed-form distortion, bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
