@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (30.0 mV on the extracted layout against 20 mV), and the stretch rows are printed and missed. The long benches (spectrum, transfer, agreement and trim) advance the modulator in restartable segments of 32 cycles (`benches/segments.py`), so that a solver stop costs a segment run again at a safer setting instead of the whole run, and they run at a cheaper setting that was adopted on its figures. A cycle of the modulator's 292 transistors then costs about 236,000 device-iterations at tt, against about 614,000 at the former setting, so the 2096-cycle transistor spectrum runs in CI: it reads 74.43 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`, the clean-clone CI run of commit f900a6d). All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator, before the restartable runs and the strobe held in reset (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (29.9 mV on the extracted layout against 20 mV in the CI run of f900a6d), and the stretch rows are printed and missed. The long benches (spectrum, transfer, agreement and trim) advance the modulator in restartable segments of 32 cycles (`benches/segments.py`), so that a solver stop costs a segment run again at a safer setting instead of the whole run, and they run at a cheaper setting that was adopted on its figures. A cycle of the modulator's 292 transistors then costs about 236,000 device-iterations at tt, against about 614,000 at the former setting, so the 2096-cycle transistor spectrum runs in CI: it reads 74.43 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`, the clean-clone CI run of commit f900a6d). All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator, before the restartable runs and the strobe held in reset (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
