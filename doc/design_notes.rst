@@ -1169,15 +1169,16 @@ from the same state with the safe setting (the benches' former one), then with
 the safe setting and a 0.25 ns maximum step, which takes another path, and
 only then does the run fail, naming the cycle and node.
 
-Two faults were met on the way. The output of ``interp`` keeps at most one
-point of its grid per accepted time step, so a step longer than the grid's
-spacing silently drops points; the driver now checks the count and the times
-of the points it reads, and the grid (a quarter cycle) never holds two points
-between two breakpoints of the clock. Its legs give a maximum step of 62.5 ns,
-which the clock's breakpoints, 62.4 ns apart at most, imposed already. The inputs' sources gave the operating
-point their DC value of 0 V, so a resumed leg would have stepped both inputs
-from 0 V to their level at its first time point; a resumed leg now gives them
-their level at its start.
+Two faults were met on the way. The output of ``interp`` dropped points of its
+grid where an accepted time step spanned more than one of them (seen in a
+small RC deck with a 125 ns maximum step on a 62.5 ns grid); the driver now
+checks the count and the times of the points it reads, and the grid (a quarter
+cycle) never holds two points between two breakpoints of the clock. Its legs
+give a maximum step of 62.5 ns, which the clock's breakpoints, 62.4 ns apart
+at most, imposed already. The inputs' sources gave the operating point their
+DC value of 0 V, so a resumed leg would have stepped both inputs from 0 V to
+their level at its first time point; a resumed leg now gives them their level
+at its start.
 
 A restart costs nothing measurable: 24 cycles at tt at the safe setting took
 49,458 Newton iterations and 92.8 s of CPU as one leg and 49,539 iterations and
@@ -1203,8 +1204,8 @@ Two of the three stops of the first attempt at time marks (see "Short steps
 only at the edges") were the comparator regenerating for several nanoseconds
 during RST, when the second integrator's outputs sit away from VCM and its
 decisions are void anyway. RST now holds the strobe low: the last strobe
-inverter of ``sumtrim_phases`` became a NOR with RST, its series PMOS pair at
-twice the width of the old pull-up so that the strobe rises as fast as before.
+inverter of ``sumtrim_phases`` became a NOR with RST, its series PMOS pair
+twice as wide as the old pull-up to keep the strobe's rise.
 The phases, comparator and rails benches still meet their rows at every corner
 (gap 4.61 / 6.20 / 3.81 ns, bottom-plate delay 3.16 / 4.64 / 2.43 ns, decision
 0.58 / 1.49 / 0.37 ns with no wrong decision, rail excursion 116.0 / 131.2 /
@@ -1321,8 +1322,8 @@ from 64 starts at each corner, with its own block runs, and prints the range
 of each figure and the difference that 99 % of the pairs of runs stay within.
 Small input errors do not part the model (1e-9 of full scale over a whole run
 parted none of 64 runs), so each start is stirred with 0.05 of full scale rms
-over its first 32 cycles, which parts every run before its window opens and
-leaves no trace in the window.
+over its first 32 cycles, which parted every run from the unperturbed one by
+the first cycles of its window and adds nothing inside the window.
 
 .. list-table::
    :header-rows: 1
@@ -1362,7 +1363,11 @@ come from the clean-clone CI run of commit f900a6d and its trim figures from
 ``signoff sim`` of ``trim/trim.toml`` with two seeds on commit 7632a1f; the
 safe figures come from ``SUMTRIM_SETTING=safe signoff sim`` of the same benches
 on commit fad06d9, whose circuits, fixture and safe setting are those of the
-later commits (all 2026-12-26).
+later commits (all 2026-12-26), except the safe spectrum: its run on commit
+fad06d9 was stopped unfinished after about 1440 of its 2096 cycles to leave
+the cores to other runs, so the table holds the safe setting's 74.65 dB from
+commit 7eee82d, whose circuits differ only in the strobe, which was not yet
+held low in reset.
 
 .. list-table::
    :header-rows: 1
@@ -1393,9 +1398,9 @@ later commits (all 2026-12-26).
      - 0.06 / 0.04 / 0.06 % FS
    * - spectrum SNDR
      - tt
-     - SPECTRUM_SAFE
+     - 74.65 dB (see below)
      - 74.43 dB
-     - SPECTRUM_DIFF
+     - 0.22 dB
      - 8.2 dB
    * - trim, seed 1: code, offset
      - tt

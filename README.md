@@ -150,7 +150,7 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 | adopted | 812 / 826 / 805 (spectrum 808) | 237,000 (spectrum 236,000) | 204 + 23 | 2.01 s (spectrum 1.88 s) | 0 (no stop in 5072 cycles) | clean-clone CI run of f900a6d: transfer at three corners, spectrum and agreement at tt |
 | safe | 2112 / 2338 / 2018 | 617,000 | 475 + 170 | 5.00 s | 0 (no stop in 2232 cycles) | `SUMTRIM_SETTING=safe signoff sim` of the transfer bench at three corners on commit fad06d9, 2026-12-26 |
 
-CPU times move with the load: the adopted setting's transfer runs shared the 8 cores with the rest of CI, its spectrum ran alone for the last half of its run, and the safe setting's runs shared them with 10 to 17 other simulations. Iterations and points do not move. On 292 transistors the adopted setting costs about 236,000 device-iterations a cycle at tt, reruns included, against the 260,000 that CI's time allows, and 2.6 times fewer Newton iterations than the safe setting. It ran 7,500 cycles without a stop after its last change: 5072 in that CI run, 2304 in six trim runs (two seeds at each corner, `signoff sim` of `trim/trim.toml` on commit 7632a1f) and 120 in the parting bench.
+CPU times move with the load: the adopted setting's transfer runs shared the 8 cores with the rest of CI, its spectrum ran alone for the last half of its run, and the safe setting's runs shared them with 10 to 17 other simulations. Iterations and points do not move. On 292 transistors the adopted setting costs about 236,000 device-iterations a cycle at tt, reruns included, within the 260,000 that CI's time allows but above the 200,000 aimed at, and 2.6 times fewer Newton iterations than the safe setting. It ran 7,500 cycles without a stop after its last change: 5072 in that CI run, 2304 in six trim runs (two seeds at each corner, `signoff sim` of `trim/trim.toml` on commit 7632a1f) and 120 in the parting bench.
 
 The clean-clone CI run of commit f900a6d (2026-12-26), with the other simulations of this work paused, took 4232 s (70.5 minutes) for `signoff run signoff/sumtrim.toml` and 207.3 core-minutes of CPU (SIGNOFF OPEN, 24 of 26 spec items, faults 3 of 3), 23 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 4289 s for `.ci/run`. The spectrum bench set it: it ran from 1.5 to 67 minutes into the run (3950 s for its 2096 cycles), while the transfer and agreement benches ended 27 to 29 minutes into it. That is within the 75 minutes on 8 cores, over the 30-minute aim (pending row `ci_time`); a machine with two cores needs at least about 104 minutes for the 207 core-minutes, within CI's 120.
 
