@@ -30,6 +30,8 @@ CLOCKED = ".option method=gear chgtol=1e-16 itl4=100 rshunt=1e12"
 STATIC = ".option sparse rshunt=1e12"
 
 CAP_HZ = 1e6
+# the estimated wiring on each output of the schematic first OTA in its loop run
+OTA1_OUT_WIRE = "50f"
 # A choke this large is a short at the operating point and open above a millihertz.
 CHOKE = "1e9"
 # A transient cannot take the choke: its branch equation scales with L over the
@@ -692,10 +694,6 @@ wrdata gate.txt v(inm) v(inp)
 
     def stb_loads(self):
         """Loads of the stability deck: the measured capacitors, the OTA's own gate left to the OTA."""
-        deck = self.path_of("benches/stb_ota1.sp").read_text()
-        wire = re.search(r"(?im)^\.param\b.*\bcout_wire\s*=\s*(\S+)", deck)
-        if not wire:
-            raise SystemExit("blockruns: benches/stb_ota1.sp sets no cout_wire")
         fixed = self.params["cp1"]["value"] - self.gate
         if fixed < 0:
             raise SystemExit(f"blockruns: the drawn summing node ({self.params['cp1']['value']:.4g} F) holds less "
@@ -704,7 +702,7 @@ wrdata gate.txt v(inm) v(inp)
             "ci": 0.5 * (self.caps["ci1_p"] + self.caps["ci1_n"]),
             "cs_ph2": self.switched_ph2,
             "cin_fixed": fixed,
-            "cout_wire": wire[1],
+            "cout_wire": OTA1_OUT_WIRE,
             "cnext_ph1": 0.5 * (self.caps["cs2a_p"] + self.caps["cs2a_n"]),
         }
 

@@ -9,7 +9,9 @@ is: phase generator, comparator, second integrator, trim array at code 32, CAL h
 flip-flop's input on BIT. CLK is held low for the integration phase (ph2 switches closed) and high
 for the sampling phase (ph1). The switched loops hold the summing nodes at VCMI and the CMFB node at
 the outputs' common mode less VCM plus the replica node; servos through 10 Mohm hold the operating
-point there and are open at the loops' unity-gain frequencies.
+point there, in the first integrator and likewise in the second, and are open at the loops'
+unity-gain frequencies. Each loop's phase margin is printed for each phase state, and the rows read
+the worse of the two.
 """
 
 import os
@@ -102,11 +104,15 @@ def broken(body):
 
 
 def broken_netlist(text):
-    """The netlist with the first integrator replaced by its copy with the loops broken."""
-    lines = logical_lines(text)
-    start, end = subckt_span(lines, CELL)
-    body = broken(lines[start + 1:end])
-    return "\n".join(lines[:start + 1] + body + BREAK.splitlines() + lines[end:]) + "\n"
+    """The netlist with the first integrator replaced by its copy with the loops broken; the rest
+    of the text is kept as it is."""
+    found = re.search(rf"(?ims)^[ \t]*\.subckt[ \t]+{CELL}\b.*?^[ \t]*\.ends\b[^\n]*\n?", text)
+    if not found:
+        raise BenchError(f"the netlist holds no subcircuit {CELL}")
+    lines = logical_lines(found.group(0))
+    body = broken(lines[1:-1])
+    copy = "\n".join(lines[:1] + body + BREAK.splitlines() + lines[-1:]) + "\n"
+    return text[:found.start()] + copy + text[found.end():]
 
 
 def held_second(text):
@@ -134,8 +140,7 @@ def control(folder):
     """Each phase state: the operating point, then the four injections, each written to a file."""
     sources = {"dmv": ("v", ["vinjp", "vinjm"], 0.5), "dmi": ("i", ["iinjp", "iinjm"], 0.5),
                "cmv": ("v", ["vinjc"], 1), "cmi": ("i", ["iinjc"], 1)}
-    vectors = {"dmv": "v(xdut.v1p) v(xdut.v1n) v(xdut.xint1.sump) v(xdut.xint1.summ)"
-                      f" v(xdut.xint1.{GATE_P}) v(xdut.xint1.{GATE_M})",
+    vectors = {"dmv": f"v(xdut.xint1.sump) v(xdut.xint1.summ) v(xdut.xint1.{GATE_P}) v(xdut.xint1.{GATE_M})",
                "dmi": "i(v.xdut.xint1.vinjp) i(v.xdut.xint1.vinjm)",
                "cmv": f"v(xdut.xint1.cmfb) v(xdut.xint1.{CMI})",
                "cmi": "i(v.xdut.xint1.vinjc)"}
@@ -148,7 +153,6 @@ def control(folder):
                  "let sum_cm_mv = 1000*(0.5*(v(xdut.xint1.sump) + v(xdut.xint1.summ)) - v(vcmi))",
                  "let cmfb_mv = 1000*v(xdut.xint1.cmfb)",
                  "let idd_ua = -1e6*i(vdd)",
-                 "print v(xdut.v2p) v(xdut.v2n) v(xdut.xint2.sump) v(xdut.xint2.summ) v(xdut.xint2.cmfb) v(xdut.xint2.xota.x1p) v(xdut.xint2.xota.x1m) v(xdut.xint2.xota.cm1)",
                  f"echo \"stbop {phase} $&out_cm_mv $&out_dm_mv $&sum_cm_mv $&cmfb_mv $&idd_ua\""]
         for injection in INJECTIONS:
             kind, names, size = sources[injection]
@@ -192,7 +196,7 @@ def margin(freq, loop):
 def loops(folder, phase):
     """Differential and common-mode loop gains of one phase state."""
     freq, dmv = read_wrdata(folder / f"{phase}_dmv.txt")
-    v1p, v1n, sump, summ, gp, gm = dmv.T
+    sump, summ, gp, gm = dmv.T
     # the summing nodes drive the gates: T_v = -v(driver)/v(receiver)
     tv = -(sump - summ) / (gp - gm)
     _, dmi = read_wrdata(folder / f"{phase}_dmi.txt")

@@ -54,11 +54,11 @@ xrefp ap bp cap_cmim w=7u l=7u ; 74 fF, half the sense cap
 xrefm am bm cap_cmim w=7u l=7u
 xs1ap ap vcm ph1 ph1b vdd vss sumtrim_tg
 xs1bp bp cmr ph1 ph1b vdd vss sumtrim_tg
-xs2ap ap outp ph2 ph2b vdd vss sumtrim_tg
-xs2bp bp cmo ph2 ph2b vdd vss sumtrim_tg
+xs2ap ap outp ph2 ph2b vdd vss sumtrim_tg wn=4u wp=8u ; 4x the gate: in ph2 its resistance on ap's drawn wiring lags the CMFB loop
+xs2bp bp cmo ph2 ph2b vdd vss sumtrim_tg ; 1x: a wider gate adds no margin and more charge on cmo
 xs1am am vcm ph1 ph1b vdd vss sumtrim_tg
 xs1bm bm cmr ph1 ph1b vdd vss sumtrim_tg
-xs2am am outm ph2 ph2b vdd vss sumtrim_tg
+xs2am am outm ph2 ph2b vdd vss sumtrim_tg wn=4u wp=8u
 xs2bm bm cmo ph2 ph2b vdd vss sumtrim_tg
 
 * reset

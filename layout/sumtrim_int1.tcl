@@ -66,7 +66,7 @@ set nrow {
     {xrstm n {summ rst vcmi} {1 0.13 1}}
     {xrsto n {v1p rst v1n} {4 0.13 1}}
     {xs1ap n {ap ph1 vcm} {1 0.13 1}}
-    {xs2ap n {ap ph2 v1p} {1 0.13 1}}
+    {xs2ap n {ap ph2 v1p} {4 0.13 1}}
     {xs1bp n {bp ph1 cmr} {1 0.13 1}}
     {xs2bp n {bp ph2 cmfb} {1 0.13 1}}
     {xrepn n {cmr cm1 vss} {8 1 1}}
@@ -84,7 +84,7 @@ set nrow {
     {xrzp r {x1p zp} {0.5 3}}
     {xrzm r {x1m zm} {0.5 3}}
     {xs1am n {am ph1 vcm} {1 0.13 1}}
-    {xs2am n {am ph2 v1n} {1 0.13 1}}
+    {xs2am n {am ph2 v1n} {4 0.13 1}}
     {xs1bm n {bm ph1 cmr} {1 0.13 1}}
     {xs2bm n {bm ph2 cmfb} {1 0.13 1}}
     {xrsn n {crn ph1d v2n} {0.5 0.13 1}}
@@ -111,7 +111,7 @@ set prow {
     {xrstm p {summ rstb vcmi} {1 0.13 1}}
     {xrsto p {v1p rstb v1n} {8 0.13 1}}
     {xs1ap p {ap ph1b vcm} {2 0.13 1}}
-    {xs2ap p {ap ph2b v1p} {2 0.13 1}}
+    {xs2ap p {ap ph2b v1p} {8 0.13 1}}
     {xs1bp p {bp ph1b cmr} {2 0.13 1}}
     {xs2bp p {bp ph2b cmfb} {2 0.13 1}}
     {xrepp p {cmr cmr vdd} {10 0.5 1}}
@@ -126,7 +126,7 @@ set prow {
     {xsrcp_b p {v1p cmfb vdd} {10 0.5 2}}
     {xsdiff p {x1p rstb x1m} {2 0.13 1}}
     {xs1am p {am ph1b vcm} {2 0.13 1}}
-    {xs2am p {am ph2b v1n} {2 0.13 1}}
+    {xs2am p {am ph2b v1n} {8 0.13 1}}
     {xs1bm p {bm ph1b cmr} {2 0.13 1}}
     {xs2bm p {bm ph2b cmfb} {2 0.13 1}}
     {xrsn p {crn ph1db v2n} {1 0.13 1}}
