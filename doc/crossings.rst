@@ -53,17 +53,16 @@ integrator in ``settle`` and runs in the whole modulator in ``startup``.
 
 Results
 -------
-One ``make crossings`` run on commit a728d6d, which holds the drawn
-first integrator (2026-12-25, 2 minutes 8 seconds on 8 cores), printed the
-figures below. The settling, start-up and modulator-level benches simulate the
-extraction of the first integrator. Every row is met at every crossing except
-one: the start-up common-mode error reads 24.4 mV with fast transistors and
-slow passives, against 20 mV, so ``make crossings`` exits non-zero. The
-worst node there is a summing node of the second integrator, as at the fast
-corner, where the same row is already pending (30.0 mV on the extracted
-first integrator). The miss is the same fault
-as the fast corner's and waits for the same repair. The two stretch rows miss
-here as they do at the locked corners.
+One ``make crossings`` run on commit e70163e (2026-12-26, 3 minutes 29
+seconds on 8 cores) printed the figures below. The settling, start-up,
+modulator-level and ota1 stability benches simulate the extraction of the
+first integrator. Every row is met at every crossing except one: the start-up
+common-mode error reads 24.2 mV with fast transistors and slow passives,
+against 20 mV, so ``make crossings`` exits non-zero. The worst node there is a
+summing node of the second integrator, as at the fast corner, where the same
+row is already pending. The miss is the same fault as the fast corner's and
+waits for the same repair. The two stretch rows miss here as they do at the
+locked corners.
 
 .. list-table::
    :header-rows: 1
@@ -77,25 +76,25 @@ here as they do at the locked corners.
      - fast_mos_slow_passives
    * - settling (settle)
      - ≤ 0.1 %
-     - 0.0051 %
-     - 0.00062 %
-     - 0.0056 %
-     - 0.0063 %
+     - 0.0053 %
+     - 0.00055 %
+     - 0.0059 %
+     - 0.0078 %
      - 0.0025 %
    * - ota1 phase margin, differential (stb_ota1)
      - ≥ 60°
-     - 91.2°
-     - 67.0°
-     - 77.6°
-     - 77.3°
-     - 80.0°
+     - 81.6°
+     - 61.3°
+     - 71.6°
+     - 75.0°
+     - 73.1°
    * - ota1 phase margin, CMFB (stb_ota1)
      - ≥ 60°
-     - 77.8°
-     - 82.6°
-     - 80.6°
-     - 69.5°
-     - 84.0°
+     - 67.6°
+     - 74.5°
+     - 71.6°
+     - 62.0°
+     - 75.3°
    * - ota2 phase margin, differential (stb_ota2)
      - ≥ 60°
      - 95.6°
@@ -113,10 +112,10 @@ here as they do at the locked corners.
    * - start-up common-mode error (startup)
      - ≤ 20 mV
      - 11.2 mV
-     - 14.7 mV
-     - 10.7 mV
-     - 18.3 mV
-     - 24.4 mV (missed)
+     - 14.6 mV
+     - 14.2 mV
+     - 15.7 mV
+     - 24.2 mV (missed)
    * - phase gap (phases)
      - ≥ 1.5 ns
      - 5.29 ns
@@ -135,8 +134,8 @@ here as they do at the locked corners.
      - ≤ 10 ns
      - 0.59 ns
      - 0.56 ns
-     - 1.04 ns
-     - 1.48 ns
+     - 1.05 ns
+     - 1.49 ns
      - 0.37 ns
    * - comparator wrong decisions (comp)
      - 0
@@ -147,11 +146,11 @@ here as they do at the locked corners.
      - 0
    * - rail excursion (rails)
      - ≤ 200 mV
-     - 134.1 mV
-     - 99.1 mV
-     - 99.5 mV
-     - 102.4 mV
-     - 121.2 mV
+     - 136.6 mV
+     - 98.3 mV
+     - 106.2 mV
+     - 128.1 mV
+     - 120.2 mV
    * - 2u/4u gate at VCM (tg_ron), stretch
      - ≤ 5 kΩ
      - 3.59 kΩ

@@ -18,9 +18,11 @@ Operating point of the switched-capacitor CMFB
 ----------------------------------------------
 The CMFB node has no DC path. A bench that defined it through 10 GΩ let the
 leakage of the off reset gate pull the output common mode 454 mV low. The
-stability benches now reach the summing nodes and the CMFB node through 1 MH
-inductors, which are shorts at DC and open above a few kHz, and they print how
-far the resulting output common mode lies from VCM.
+second OTA's stability bench reaches the summing nodes and the CMFB node
+through 1 MH inductors, which are shorts at DC and open above a few kHz; the
+first OTA's, which runs in the whole modulator, holds them through 10 MΩ (see
+"ota1's CMFB margin on the drawn core"). Both print how far the resulting
+output common mode lies from VCM.
 
 Gain of the first OTA
 ---------------------
@@ -1433,3 +1435,61 @@ setting selected codes 35 / 35 / 35 and read -0.70 / -0.56 / -0.98 mV at tt /
 slow / fast; their safe runs were stopped unfinished to leave the cores to the
 others. The agreement row (the model against the adopted transfer runs at tt)
 reads 0.040 % of full scale, against 0.060 % at the former setting.
+
+ota1's CMFB margin on the drawn core
+------------------------------------
+The stability bench of the first OTA simulated the schematic ``sumtrim_ota1``
+alone with estimated wiring, so its margins (70.91 degrees for the CMFB loop
+at slow) left out the drawn core's parasitics. ``benches/stb_ota1.py`` now
+runs the whole modulator on the extracted first integrator: a copy of the
+extraction breaks the CMFB loop between the CMFB node and the gates of the
+output stage's sources, and the differential loop between the summing nodes
+and the input pair's gates, with voltage and current injection (Middlebrook),
+AC from 1 kHz to 20 GHz. CLK is held low for the ph2 state and high for the
+ph1 state, with CAL high, RST low and the trim code at 32. With the clock
+held, the summing and CMFB nodes of both integrators float at DC, and the
+first operating points failed or took minutes; servos through 10 MΩ now hold
+them where the switched loops hold them (the summing nodes at VCMI, each CMFB
+node at the outputs' common mode less VCM plus its replica node), and the
+operating point converges in seconds. The bench takes about 15 s a corner.
+
+On commit 50527ca (``signoff sim``, 2026-12-26) the CMFB loop read 58.96
+degrees at slow and 58.51 degrees with slow transistors and fast passives,
+both in ph2 (63.6 and 63.4 in ph1), against 60; the same bench with the
+schematic first integrator read 71.48 at slow. The differential loop held, but
+only just: 62.34 degrees at fast and 61.38 at fast transistors, 1.08 V and
+85 °C, both in ph1.
+
+The cause is the refresh branch in ph2. There the refresh capacitor joins
+the output to the CMFB node through two 1u/2u gates, and on the drawn core
+its output-side plate (ap, am) carries about 80 fF of wiring, 23 fF of it
+to Cs1's bottom plate. That branch lags the sense capacitor's direct path
+near the loop's 8 MHz unity gain. Trials on copies of the extraction at slow,
+ph2 state, from 58.96 degrees: removing the wiring of ap and am gave 61.45,
+that of the CMFB node 61.91, that of the CMFB-side plates (bp, bm) 58.82;
+200 or 400 fF more from the CMFB node to vss gave 57.95 and 57.88, so a
+lower loop gain does not help; sense capacitors of 7 or 13 µm side gave 53.63
+and 62.62, the latter at 2 degrees of the differential margin; both ph2
+refresh gates 2, 3 or 4 times wider gave 60.79, 62.70 and 63.74, the
+output-side gates alone 4 or 8 times wider 62.94 and 64.05, and the CMFB-side
+gates alone 4 times wider 58.03.
+
+Attempt 1 widened both ph2 refresh gates to 4u/8u and was drawn: the CMFB
+loop read 63.5 degrees at slow and 62.9 at slow transistors and fast
+passives, but start-up at slow rose from 11.3 to 14.4 mV, in ota1's output
+common mode, from the charge that the wider CMFB-side gate leaves on the
+CMFB node when ph2 opens. Attempt 2, the design now, widens only the
+output-side gates (``xs2ap``, ``xs2am``, 4u/8u), whose charge falls on the
+driven output and on a plate that ph1 resets. On commit e70163e (``signoff
+sim``, 2026-12-26) it reads 71.30 / 62.88 / 75.19 degrees for the CMFB loop
+and 72.23 / 86.70 / 62.21 degrees for the differential loop at tt / slow /
+fast, and at least 61.97 (CMFB, slow transistors and fast passives) and 61.26
+degrees (differential, fast transistors at 1.08 V and 85 °C) at the five
+crossings (``make crossings``); start-up reads 12.49 / 11.74 / 29.71 mV,
+settling 0.0025 / 0.0049 / 0.0003 % and power 0.657 / 0.531 / 0.796 mW. The
+differential loop keeps only about 1.3 degrees at its worst crossing; the
+second attempt did not move it.
+
+The planted Miller-capacitor fault patched the schematic, which the row no
+longer simulates; it now edits the layout script as well and rebuilds the
+layout (9.6 degrees at fast on commit e70163e, caught).

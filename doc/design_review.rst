@@ -10,10 +10,11 @@ d716fba (sumtrim design review, review of the circuits at commit d716fba).
 Case D1 is the finding on the drawn first integrator in the review of the
 plan for C1 to C4 (sumtrim design review, the plan for C1 to C4, reviewed
 before it was handed over), and cases E1 to E5 those of the review of the
-drawn first integrator (sumtrim design review, review of commit a728d6d). Case
-F3 is the finding on the cost of the long runs in the review of the built
-specification (sumtrim design review, review of commit e152724); its other
-findings are repaired in the circuits and logic, and are not in this table yet.
+drawn first integrator (sumtrim design review, review of commit a728d6d). Cases
+F2 and F3 are the findings on ota1's margins with the drawn core's parasitics
+and on the cost of the long runs in the review of the built specification
+(sumtrim design review, review of commit e152724); its other findings are not
+in this table.
 Each row gives the failing case, its severity, the fix carried by
 the design, and the test or run that covers it. Where the covering part is
 not built yet, or a run still misses, the row names the pending item.
@@ -286,6 +287,12 @@ not built yet, or a run still misses, the row names the pending item.
        fast corner.
      - ``make crossings`` (``doc/crossings.rst``); pending row
        ``sumtrim:spec:startup``.
+   * - F2
+     - ota1's margins were judged on the schematic; on the drawn core the
+       CMFB loop read 58.96° at slow.
+     - serious
+     - Output-side ph2 refresh gates at 4u/8u (design notes).
+     - Rows ota1_pm and ota1_cmfb_pm on the extraction; ``make crossings``.
    * - F3
      - One diverged Newton attempt ends a long run, so the benches ran at
        chgtol 1e-16 (about 622,000 device-iterations a cycle at tt), the

@@ -2,7 +2,7 @@
 
 sumtrim is a second-order switched-capacitor delta-sigma modulator for the baseband of a zero-IF receiver on IHP SG13G2. It samples at 8 MHz with an oversampling ratio of 64 (a 62.5 kHz band) and is designed for 70 dB SNDR. At start-up it shorts its input to common mode and trims its own input offset with a 6-bit capacitor array at the first summing nodes. Every analog block is hand-written SPICE on sg13_lv MOS, cap_cmim and rppd, simulated in ngspice with the kit's models.
 
-The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (29.9 mV on the extracted layout against 20 mV in the CI run of f900a6d), and the stretch rows are printed and missed. The long benches (spectrum, transfer, agreement and trim) advance the modulator in restartable segments of 32 cycles (`benches/segments.py`), so that a solver stop costs a segment run again at a safer setting instead of the whole run, and they run at a cheaper setting that was adopted on its figures. A cycle of the modulator's 292 transistors then costs about 236,000 device-iterations at tt, against about 614,000 at the former setting, so the 2096-cycle transistor spectrum runs in CI: it reads 74.43 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`, the clean-clone CI run of commit f900a6d). All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator, before the restartable runs and the strobe held in reset (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
+The whole modulator exists at transistor level and converts, and its first integrator is drawn: `layout/sumtrim_int1.tcl` places the kit's Magic device generators and wires them, the layout is DRC- and LVS-clean, and every row of the modulator simulates its extraction (capacitance only) in CI. Every binding row that CI runs on transistors is met at every corner that the row names, except start-up at the fast corner (29.7 mV on the extracted layout against 20 mV in the clean-clone CI run of commit e70163e), and the stretch rows are printed and missed. The long benches (spectrum, transfer, agreement and trim) advance the modulator in restartable segments of 32 cycles (`benches/segments.py`), so that a solver stop costs a segment run again at a safer setting instead of the whole run, and they run at a cheaper setting that was adopted on its figures. A cycle of the modulator's 292 transistors then costs about 236,000 device-iterations at tt, against about 614,000 at the former setting, so the 2096-cycle transistor spectrum runs in CI: it reads 81.75 dB SNDR for a -6 dBFS tone at tt (`doc/spectrum_tt.png`, the clean-clone CI run of commit e70163e). Both of ota1's loops are judged on the drawn core in the whole modulator, where each keeps at least 60° at every corner and crossing. All 60 runs of the trimmed-offset row ran outside CI on the extracted first integrator, before the restartable runs and the strobe held in reset (`doc/trim.rst`): the 58 that finished read at most 1.26 mV against 3 mV, and two, tt seed 18 and slow seed 7, stopped the solver at the clock's rising edge, which fails the row. The Python model of errors and noise (`sumtrim/model.py`) takes every parameter from block runs that its bench makes at the same corner and mismatch sample, and reads 71.35 dB at worst against 70 dB over five samples at tt, slow and fast (`make demo` of commit 4fb06a0), so the binding SNDR row is met; the 76 dB stretch row is missed. The calibration logic `sumtrim_cal` (`rtl/sumtrim_cal.sv`) trims the model within one code of the best code in 213 µs, has no unknown output after reset in Icarus, and routes through the kit's OpenROAD flow with no violation and positive slack at its slow and fast corners. `doc/datasheet.rst` gathers every row. What is not met or not built is listed in `signoff/pending`, which CI prints, and the rows pending for cost block a sign-off.
 
 ## Block diagram
 
@@ -73,20 +73,20 @@ The `cal` bench runs the logic in Icarus through cocotb around the model, fed by
 
 `layout/sumtrim_int1.tcl` (one Magic Tcl script, `make layout`) draws the first integrator, 487 µm by 204 µm, from the kit's device generators: the NMOS and PMOS halves of every switch and of ota1 in two rows, ota1's Miller, sense and refresh capacitors, Cr and its common-mode resistors above them, and Cs1 and Ci1 as one common-centroid array of 48 units of 250 fF in a ring of 36 dummies beside them. Half (c, top) and half (11 - c, bottom) of the array's twelve columns hold the same capacitor, so each of the four capacitors has its centroid at the array's centre; the input pair, the stage-1 loads, the stage-2 drivers and sources are split into halves placed A B B A. Devices reach one Metal3 track a net in the channel above or below their row, nets in two channels have a Metal4 link, and ota1's high-impedance nodes run between vss shields. `doc/sumtrim_int1_layout.png` is drawn from the built layout by `doc/layout_png.py` (`make layout-png`).
 
-`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block alone at three corners (`benches/settle_int1.sp`: ideal phases with the phase generator's edges, the second integrator's and trim array's loads; 0.0023 / 0.0028 / 0.0002 % against 0.1 %, `signoff sim` of 2026-12-25), and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3926 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
+`signoff/sumtrim_int1.toml` (kind analog) holds the drawn block alone: DRC with the kit's KLayout rules (clean), LVS against `cells/sumtrim_int1.spice` with netgen (133 devices and 31 ports match), the extraction, the settling row on the extracted block alone at three corners (`benches/settle_int1.sp`: ideal phases with the phase generator's edges, the second integrator's and trim array's loads; 0.0024 / 0.0018 / 0.0002 % against 0.1 % in the clean-clone CI run of commit e70163e), and a planted layout fault (`tests/faults/layout_centroid.patch`, one column of the array's pattern typed wrong, caught by LVS). Magic finds 3939 fF of wiring capacitance. The benches simulate `build/layout/sumtrim_int1.pex.spice`, Magic's extraction with each transistor's fingers joined into one instance (`layout/merge_fingers.py`), which signoff checks against the schematic and Magic's capacitance.
 
-What the extraction moves, from `signoff sim` runs of each bench at each corner on the tree of this commit (2026-12-24); `doc/extraction.rst` has the same table with the nodes:
+What the extraction moves: the schematic column from `signoff sim` runs with `--schematic` on commit e70163e, the extracted column from the clean-clone CI run of that commit (both 2026-12-26); `doc/extraction.rst` has the same table with the nodes:
 
 | Row | Limit | schematic, tt / slow / fast | extracted, tt / slow / fast |
 |---|---|---|---|
-| settling error at 50 ns | ≤ 0.1 % | 0.0061 / 0.0097 / 0.0054 % | 0.0024 / 0.0040 / 0.0004 % |
-| start-up common-mode error | ≤ 20 mV | 10.6 / 11.9 / 23.1 mV | 12.6 / 11.1 / 30.0 mV |
-| power | ≤ 1.2 mW | 0.656 (tt) mW | 0.657 / 0.531 / 0.795 mW |
-| transfer error at three DC inputs | ≤ 1 % FS | 0.10 % (tt) | 0.08 / 0.08 / 0.12 % |
+| settling error at 50 ns | ≤ 0.1 % | 0.0019 / 0.0089 / 0.0027 % | 0.0025 / 0.0049 / 0.0003 % |
+| ota1 phase margin, differential | ≥ 60° | 84.6 / 100.2 / 73.5° | 72.2 / 86.7 / 62.2° |
+| ota1 phase margin, CMFB | ≥ 60° | 80.2 / 74.2 / 83.2° | 71.3 / 62.9 / 75.2° |
+| start-up common-mode error | ≤ 20 mV | 10.3 / 12.2 / 21.5 mV | 12.5 / 11.7 / 29.7 mV |
+| power | ≤ 1.2 mW | 0.656 (tt) mW | 0.657 / 0.531 / 0.796 mW |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.10 % (tt) | 0.10 / 0.10 / 0.12 % |
 
-The block alone (`benches/settle_int1.sp`, the drawn block's own row) reads 0.0023 / 0.0028 / 0.0002 % on the extraction (`signoff sim`, 2026-12-25), against the 0.0024 / 0.0040 / 0.0004 % above among its real neighbours.
-
-The OTAs' stability, gain-curve and offset benches simulate `sumtrim_ota1` and `sumtrim_ota2` alone, so the extraction does not move them. The drawn block's schematic differs from that of commit d716fba: Cs1 and Ci1 are units, Ci1 has its bottom plate on the OTA output, Cr is one 2 µm unit, and the first integrator has no estimated wiring (design notes, "Drawing the first integrator").
+ota1's stability bench (`benches/stb_ota1.py`) runs the whole modulator with CLK held in each phase state and breaks both loops in a copy of the first integrator's netlist, at the gates of the output stage's sources and of the input pair. The drawn core takes 11 to 14° from the differential loop and 8 to 11° from the CMFB loop. Its CMFB loop read 58.96° at slow until the two ph2 refresh gates on ota1's outputs were widened to 4u/8u (design notes, "ota1's CMFB margin on the drawn core"). The gain-curve and offset benches of ota1 and the stability benches of ota2 simulate `sumtrim_ota1` and `sumtrim_ota2` alone, so the extraction does not move them. The drawn block's schematic differs from that of commit d716fba: Cs1 and Ci1 are units, Ci1 has its bottom plate on the OTA output, Cr is one 2 µm unit, and the first integrator has no estimated wiring (design notes, "Drawing the first integrator").
 
 ## Model
 
@@ -115,31 +115,31 @@ The terms below the signal at -6 dBFS over the five samples of each corner (`mak
 
 ## Results
 
-Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. Every row comes from the clean-clone CI run of commit f900a6d (2026-12-26, SIGNOFF OPEN), the first with the strobe held in reset and the long benches at the adopted setting, except the trimmed offset; its block rows read as in the earlier CI runs, and the settling row and the OTAs' margins read as in the CI run of commit d43ad5e. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on the circuits of 7eee82d with the extracted first integrator, before the strobe was held in reset and at the former setting, all 60 of the row's runs (`doc/trim.rst`): seeds 1 to 16 at tt and 1 to 7 at slow and fast on commit 51130e3, the others by `make trim KEEP=doc/trim.rst` on commit 40f4c0d, both 2026-12-25.
+Every figure below is from transistors except the model's SNDR. The netlist column says whether the row simulates the extracted first integrator (with every other block as schematic) or schematics only, with the kit's junction areas and estimated wire loads. Every row comes from the clean-clone CI run of commit e70163e (2026-12-26, SIGNOFF OPEN), the first with ota1's margins judged on the extracted first integrator, except the trimmed offset, the model's SNDR and the calibration logic's rows, whose runs are named in the table. `doc/datasheet.rst` is generated by `doc/datasheet.py` from the runs it names, with every row at every corner, its source and run, and the pending items. The trimmed offset comes from `signoff sim` of `trim/trim.toml` on the circuits of 7eee82d with the extracted first integrator, before the strobe was held in reset and at the former setting, all 60 of the row's runs (`doc/trim.rst`): seeds 1 to 16 at tt and 1 to 7 at slow and fast on commit 51130e3, the others by `make trim KEEP=doc/trim.rst` on commit 40f4c0d, both 2026-12-25.
 
 | Row | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|
-| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0024 % | 0.0040 % | 0.0004 % | extracted | met |
-| ota1 phase margin, differential | ≥ 60° | 78.6° | 89.8° | 68.2° | schematic | met |
-| ota1 phase margin, CMFB | ≥ 60° | 80.3° | 70.9° | 83.2° | schematic | met |
+| first integrator settling error at 50 ns | ≤ 0.1 % | 0.0025 % | 0.0049 % | 0.0003 % | extracted | met |
+| ota1 phase margin, differential | ≥ 60° | 72.2° | 86.7° | 62.2° | extracted | met |
+| ota1 phase margin, CMFB | ≥ 60° | 71.3° | 62.9° | 75.2° | extracted | met |
 | ota2 phase margin, differential | ≥ 60° | 85.9° | 94.4° | 79.1° | schematic | met |
 | ota2 phase margin, CMFB | ≥ 60° | 73.8° | 66.4° | 77.6° | schematic | met |
 | ota1 input offset before trim, 20 seeds | ≤ 15 mV | 2.80 mV (worst seed) | | | schematic | met |
-| power | ≤ 1.2 mW | 0.657 mW | | | extracted (CI run of f900a6d) | met |
-| start-up common-mode error | ≤ 20 mV | 12.5 mV | 11.3 mV | 29.9 mV | extracted (CI run of f900a6d) | missed at fast, pending |
-| transfer error at three DC inputs | ≤ 1 % FS | 0.08 % | 0.10 % | 0.10 % | extracted (CI run of f900a6d) | met |
-| SNDR on transistors, 2048 cycles | ≥ 60 dB | 74.43 dB | | | extracted (CI run of f900a6d) | met |
+| power | ≤ 1.2 mW | 0.657 mW | | | extracted | met |
+| start-up common-mode error | ≤ 20 mV | 12.5 mV | 11.7 mV | 29.7 mV | extracted | missed at fast, pending |
+| transfer error at three DC inputs | ≤ 1 % FS | 0.10 % | 0.10 % | 0.12 % | extracted | met |
+| SNDR on transistors, 2048 cycles | ≥ 60 dB | 81.75 dB | | | extracted | met |
 | offset after trim, 20 seeds | ≤ 3 mV | 1.12 mV (19 of 20 seeds) | 1.26 mV (19 of 20 seeds) | 1.26 mV (20 seeds) | extracted | all 60 runs; tt seed 18 and slow seed 7 stopped, which fails the row; pending for cost |
-| model against transistors, 200-cycle sinc2 mean at -0.4, 0, +0.4 FS | ≤ 0.5 % FS | 0.040 % | | | model fed by block runs; extracted first integrator (CI run of f900a6d) | met |
+| model against transistors, 200-cycle sinc2 mean at -0.4, 0, +0.4 FS | ≤ 0.5 % FS | 0.080 % | | | model fed by block runs; extracted first integrator | met |
 | SNDR, model, worst of 5 samples | ≥ 70 dB | 71.35 dB | 71.59 dB | 71.62 dB | model fed by block runs on the extracted first integrator (`make demo` of 4fb06a0) | met; the 76 dB stretch is missed (best run 74.67 dB) |
 | calibration code against the best code, 11 offsets | ≤ 1 LSB | 1 LSB | | | logic in Icarus around the model (CI run of 038b695) | met, at the limit |
 | time from reset to the final code | ≤ 500 µs | 213.19 µs | | | logic in Icarus around the model (CI run of 038b695) | met |
 | unknown outputs after reset | 0 | 0 | | | logic in Icarus (CI run of 038b695) | met |
 | routing violations; setup and hold slack, slow and fast, 5 % derate | 0; ≥ 0 ns | 0; 19.12 / 0.338 ns slow, 19.64 / 0.111 ns fast | | | OpenROAD flow (CI run of 038b695) | met |
 
-The transistor SNDR is 74.43 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from the spectrum bench in the clean-clone CI run of commit f900a6d (2026-12-26, at tt on the extracted first integrator, 2096 cycles at the adopted setting, no stop). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. Devices are silent in ngspice's transient, so this spectrum holds no device noise: its noise floor is quantization and the solver's error. The earlier figures, 74.65 dB on commit 7eee82d and 71.78 dB on the schematics of commit 0f8990d, came from the former setting and circuits before the strobe was held in reset.
+The transistor SNDR is 81.75 dB at -6.04 dBFS, with a Hann window, the tone at bin 5 of 2048, band bins up to 62.5 kHz and 48 lead-in cycles dropped, from the spectrum bench in the clean-clone CI run of commit e70163e (2026-12-26, at tt on the extracted first integrator, 2096 cycles at the adopted setting, no stop). `doc/spectrum_tt.png` is drawn by `benches/spectrum_post.py` from the bitstream of that run. Devices are silent in ngspice's transient, so this spectrum holds no device noise: its noise floor is quantization and the solver's error. A 2048-cycle spectrum has only a dozen noise bins in band, so its SNDR is one draw from a wide spread: two runs whose bits part differ by up to 8.2 dB 99 times in 100 (design notes, "Spread of parted runs"). The earlier figures, 74.43 dB on commit f900a6d before ota1's output-side refresh gates were widened, 74.65 dB on commit 7eee82d and 71.78 dB on the schematics of commit 0f8990d, came from earlier circuits.
 
-The project's own rows in the CI run of f900a6d, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.49 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.0 / 131.2 / 120.3 mV (at most 200 mV; at slow the strobe, 102.4 mV before it was held in reset). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000 (the same on this commit's tree), and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same step on the same netlist alone, with ideal phases and its neighbours' loads, because kind analog judges a row only when every block of its deck is drawn; `signoff run signoff/sumtrim_int1.toml` ends SIGNOFF PASS (2026-12-25).
+The project's own rows in the CI run of e70163e, at tt / slow / fast: phase gap 4.61 / 6.20 / 3.81 ns and bottom-plate delay 3.16 / 4.64 / 2.43 ns (at least 1.5 and 1 ns), comparator decision 0.58 / 1.49 / 0.37 ns with no wrong decision, worst rail excursion of the phase generator and comparator 116.0 / 131.2 / 120.3 mV (at most 200 mV; at slow the strobe, 102.4 mV before it was held in reset). Two stretch rows are printed and missed: A0 of the first OTA from its gain curve is 813 / 810 / 776 against 1000, and a 2u/4u gate at VCM has 2.35 kΩ / 48.6 kΩ / 0.84 kΩ against 5 kΩ. The drawn block's own settling row in `signoff/sumtrim_int1.toml` runs the same step on the same netlist alone, with ideal phases and its neighbours' loads, because kind analog judges a row only when every block of its deck is drawn; `signoff run signoff/sumtrim_int1.toml` ends SIGNOFF PASS (CI run of e70163e).
 
 ## CPU cost and CI time
 
@@ -172,7 +172,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make trim` | runs the trim bench for 20 seeds at tt, slow and fast through `signoff sim` of `trim/trim.toml` on 8 workers and writes `doc/trim.rst`, about 13 core-hours at the adopted setting by its cost a cycle in the CI run of f900a6d (about 100 minutes on 8 cores, not yet timed); `make trim KEEP=doc/trim.rst` keeps the runs that table lists and simulates only the others; a run that stops is listed and fails the target |
 | `make cosim` | runs `sumtrim_cal` through d_cosim on the transistor modulator for the worst seed of the trim table at tt, slow and fast, side by side on three cores, and writes `doc/cosim.rst`: 7309 s on commit d43ad5e (2026-12-25, with CI sharing the machine for its first 57 minutes; 6946 s on the tree of 73bb13a) |
 | `make flow-png` | runs the OpenROAD flow into `build/flow` and draws `doc/sumtrim_cal_routed.png`: 109 s on 2 cores (2026-12-25) |
-| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 2 minutes 8 seconds on 8 cores (2026-12-25); it exits non-zero while start-up misses at fast transistors and slow passives |
+| `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 3 minutes 29 seconds on 8 cores (commit e70163e, 2026-12-26); it exits non-zero while start-up misses at fast transistors and slow passives |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
 `make test` takes about 71 minutes on 8 cores (4289 s in the clean-clone CI run of f900a6d).
