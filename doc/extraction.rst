@@ -27,9 +27,9 @@ run of the same commit. Every other block is its schematic in both.
      - ≥ 60°
      - 84.6 / 100.2 / 73.5°
      - 72.2 / 86.7 / 62.2°
-     - 11 to 14 degrees less: the drawn core's capacitance on the
-       first-stage outputs (134 and 148 fF), the summing nodes and the
-       outputs
+     - 11 to 14 degrees less, from the drawn core's capacitance, largest on
+       the outputs, the summing nodes and the first-stage outputs (134 and
+       148 fF); which of them costs most was not studied
    * - ota1 phase margin, CMFB
      - ≥ 60°
      - 80.2 / 74.2 / 83.2°

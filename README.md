@@ -152,7 +152,7 @@ Nine tenths of the simulation time is the evaluation of the transistors, every o
 
 CPU times move with the load: the adopted setting's transfer runs shared the 8 cores with the rest of CI, its spectrum ran alone for the last half of its run, and the safe setting's runs shared them with 10 to 17 other simulations. Iterations and points do not move. On 292 transistors the adopted setting costs about 236,000 device-iterations a cycle at tt, reruns included, within the 260,000 that CI's time allows but above the 200,000 aimed at, and 2.6 times fewer Newton iterations than the safe setting. It ran 7,500 cycles without a stop after its last change: 5072 in that CI run, 2304 in six trim runs (two seeds at each corner, `signoff sim` of `trim/trim.toml` on commit 7632a1f) and 120 in the parting bench.
 
-The clean-clone CI run of commit f900a6d (2026-12-26), with the other simulations of this work paused, took 4232 s (70.5 minutes) for `signoff run signoff/sumtrim.toml` and 207.3 core-minutes of CPU (SIGNOFF OPEN, 24 of 26 spec items, faults 3 of 3), 23 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 4289 s for `.ci/run`. The spectrum bench set it: it ran from 1.5 to 67 minutes into the run (3950 s for its 2096 cycles), while the transfer and agreement benches ended 27 to 29 minutes into it. That is within the 75 minutes on 8 cores, over the 30-minute aim (pending row `ci_time`); a machine with two cores needs at least about 104 minutes for the 207 core-minutes, within CI's 120.
+The clean-clone CI run of commit e1e435b (2026-12-26), with nothing else running on the machine, took 4247 s (70.8 minutes) for `signoff run signoff/sumtrim.toml` and 189.6 core-minutes of CPU (SIGNOFF OPEN, 24 of 26 spec items, faults 3 of 3), 23 s for `signoff/sumtrim_int1.toml` (SIGNOFF PASS) and 4303 s for `.ci/run`. The spectrum bench set it: it ran from the first two minutes to 66 minutes into the run (1.87 s of CPU a cycle), while the transfer and agreement benches ended 22 to 25 minutes into it. The same figures came from the clean-clone CI run of commit e70163e, which took 5059 s and 267.8 core-minutes because other simulations of this work shared the machine for about 40 of its minutes, so the time leaves little room for any other load. That is within the 75 minutes on 8 cores, over the 30-minute aim (pending row `ci_time`); a machine with two cores needs at least about 95 minutes for the 190 core-minutes, within CI's 120.
 
 The settings tried, the integration check against the safe setting, the spread of each figure between parted runs and the figures at both settings are in the design notes ("The adopted setting", "Spread of parted runs" and "Figures at both settings"), and the record before the restartable runs is under "Cost before the restartable runs".
 
@@ -175,7 +175,7 @@ You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayou
 | `make crossings` | runs each block's shortest bench at the crossings of the supply, temperature and passive corners (`doc/crossings.rst`), 3 minutes 29 seconds on 8 cores (commit e70163e, 2026-12-26); it exits non-zero while start-up misses at fast transistors and slow passives |
 | `signoff sim signoff/sumtrim.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
-`make test` takes about 71 minutes on 8 cores (4289 s in the clean-clone CI run of f900a6d).
+`make test` takes about 72 minutes on 8 cores (4303 s in the clean-clone CI run of e1e435b).
 
 The model and the measurement code are in `sumtrim/` (the model, the closed-form distortion, bitstream reading, SNDR, sinc2 mean, gain-curve fit, netlist switch listing, rail excursion) and is tested by `python3 -m pytest`. Python 3.11 with numpy, scipy, matplotlib and pytest is used, as `requirements.txt` lists.
 
